@@ -32,7 +32,9 @@ if (va < 0.4) or (abs(va - vb) > 0.005)
   echo dc: core not in its operating state
   quit 1
 end
+let kick_na = abs(@m.xdut.xstartup.xk2.msky130_fd_pr__pfet_01v8[id])*1e9
 print vref_v
 print idd_ua
+print kick_na
 .endc
 .end

@@ -9,10 +9,10 @@ xpnp a e2 e3 vss licurve_pnp
 xrmatch a b e2 rd vss licurve_rmatch
 xinpair a b da db tail vss licurve_inpair
 xamp vdd vss da db tail pgo ibn ibs licurve_amp
-xmirror vdd vss pg a b top din tn ibn isu ibs licurve_mirror
-xcurv vdd vss din tn rd range licurve_curv
-xtrim top e3 vref trim0 trim1 trim2 trim3 trim4 vdd vss licurve_trim
-xstartup vdd vss pg isu tail licurve_startup
+xmirror vdd vss pg a b top base din dx tn ibn isu ibs licurve_mirror
+xcurv vdd vss din dx tn rd range licurve_curv
+xtrim top base e3 vref trim0 trim1 trim2 trim3 trim4 vdd vss licurve_trim
+xstartup vdd vss pg isu tail din tn licurve_startup
 cwa a vss 20f
 cwb b vss 20f
 cwpg pg vss 50f

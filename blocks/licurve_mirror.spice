@@ -1,5 +1,5 @@
 * licurve_mirror
-.subckt licurve_mirror vdd vss pg a b top din tn ibn isu ibs
+.subckt licurve_mirror vdd vss pg a b top base din dx tn ibn isu ibs
 * CORE BRANCH A
 xma1 ma pg vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ unit, 1.8 uA at tt, 640 um2 a side holds the A-B current error near 0.5% sigma
 xma2 ma pg vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ unit
@@ -15,40 +15,40 @@ xmb4 mb pg vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=
 xcb b pc mb vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ cascode
 
 * OUTPUT BRANCH, a = 5/4
-xmo1 ts pg vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ unit
-xmo2 ts pg vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ unit
-xmo3 ts pg vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ unit
-xmo4 ts pg vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ unit
-xmo5 ts pg vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ unit
-
-xco top pc ts vdd sky130_fd_pr__pfet_01v8_lvt w=144 l=1 ad=41.76 as=41.76 pd=288.58 ps=288.58 $ cascode for I2 and I_C together, holds the supply off TOP
+* All five units feed the ladder's base, so the tap string carries I_C alone (f = 0).
+xmo1 tb pg vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ unit
+xmo2 tb pg vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ unit
+xmo3 tb pg vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ unit
+xmo4 tb pg vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ unit
+xmo5 tb pg vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ unit
+xcob base pc tb vdd sky130_fd_pr__pfet_01v8_lvt w=116 l=1 ad=33.64 as=33.64 pd=232.6 ps=232.6 $ cascode for the 9 uA into the base
 
 * BIAS COPIES
 xmi ibn pg vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ amplifier bias, one unit
 xms isu pg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ start-up sense, half unit
-xmd din pg vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ divider kick, about 0.3 uA, keeps the divider off its zero state
 
 * CASCODE BIAS
 xmc ncb pg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ half unit
 xnc1 ncb ncb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnc2 pc ncb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpc pc pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ W/L 1/2 holds the cascodes in saturation at 125 C and 1.71 V and leaves 70 mV or more to the units at -40 C
+xnc3 pf ncb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpf pf pf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ feedback cascode bias, W/L 1/3 sits lower than pc so the feedback units keep 100 mV at 125 C
 
 * TURNAROUND
-xmt1 dt tn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ lvt keeps tn high enough for the divider cascode; w=10 holds tn near 5 pF so the divider starts within the start-up limit
-xmt2 dt tn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ diode
-xmt3 dt tn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ diode
-xmt4 dt tn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ diode
-xmt5 dt tn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ diode
-xct tn pc dt vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ cascode on the diode side too, so the diode units sit at the VSD of their copies
-xmf1 df tn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ feedback into the divider diode, 1:1
-xmf2 df tn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ feedback
-xmf3 df tn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ feedback
-xmf4 df tn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ feedback
-xmf5 df tn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ feedback
-xcf din pc df vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ cascode, din would otherwise follow the supply through the feedback's drain
-xmc1 ts tn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ I_C into the output branch, ratio 2/5
-xmc2 ts tn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ I_C share
-xms1 ibs tn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ second stage bias, two units
-xms2 ibs tn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ second stage bias
+xmt1 tn tn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ diode, five units carry the degenerated side's current, 160 um2 each for the ratio's mismatch
+xmt2 tn tn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ diode
+xmt3 tn tn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ diode
+xmt4 tn tn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ diode
+xmt5 tn tn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ diode
+xmf1 df tn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ feedback into the divider diode's drain
+xmf2 df tn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ feedback
+xmf3 df tn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ feedback
+xmf4 df tn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ feedback
+xcf dx pf df vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ cascode, dx would otherwise follow the supply
+xmf5 df tn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=8 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ three quarters of the fifth unit
+xmp din tn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ last quarter pulls din above dx through xrg, uncascoded, so it is kept small
+xmc1 top tn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=17.2 l=8 ad=4.988 as=4.988 pd=34.98 ps=34.98 $ I_C into TOP, uncascoded because TOP leaves too little room for a cascode at 125 C and 1.71 V, l=8 keeps its drain's share of the supply small
+xms1 ibs tn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ second stage bias, two units
+xms2 ibs tn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ second stage bias
 .ends licurve_mirror

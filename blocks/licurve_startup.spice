@@ -1,8 +1,17 @@
 * licurve_startup
-.subckt licurve_startup vdd vss pg isu tail
+.subckt licurve_startup vdd vss pg isu tail din tn
+* CORE KICK
 xs1 isu isu vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ senses a half-unit copy of the core current
 xs2 kick isu vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2:1 with xs1 for margin at cold and 1.89 V
 xs3 kick vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ weak pull-up, about 0.7 uA at tt, w=0.42 falls in a bin with negative pclm at ss and cold
 xs4 pg kick vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ pulls the gate line down while kick is high
 xs5 tail kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ adds tail current while kick is high so the amplifier slews with the kick
+
+* DIVIDER KICK
+* The switch opens once a copy of the divider current outruns a core-derived pull-down, so no
+* kick current is left in the divider's law in operation.
+xk1 kf pg vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ about 0.3 uA from the core
+xk2 din kg kf vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
+xk3 kg tn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ two turnaround units sense the divider
+xk4 kg isu vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a quarter of xs1's current, so the sense wins by 4:1 or more once the divider runs
 .ends licurve_startup

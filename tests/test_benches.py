@@ -1,6 +1,8 @@
 import re
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = sorted((ROOT / "benches").glob("*.sp"))
 
@@ -17,15 +19,23 @@ def subckt_body(text, name):
     return ports, lines
 
 
-# LOOP BENCH COPY
-def test_loop_copy_matches_top_cell():
-    top_ports, top_lines = subckt_body((ROOT / "blocks" / "licurve.spice").read_text(), "licurve")
-    probed_ports, probed_lines = subckt_body((ROOT / "benches" / "loop.sp").read_text(), "licurve_probed")
-    assert probed_ports == top_ports + ["pg", "pgo"]
+# LOOP BENCH COPIES
+# Each loop bench holds a copy of the top cell with one net split at one instance.
+PROBED_COPIES = [
+    ("loop.sp", "licurve_probed", "pg", "pgo", "xamp"),
+    ("divloop.sp", "licurve_divprobed", "tn", "tnc", "xcurv"),
+]
 
-    amplifier = [line for line in probed_lines if line.startswith("xamp ")]
-    assert len(amplifier) == 1 and " pgo " in f" {amplifier[0]} "
-    restored = [re.sub(r"\bpgo\b", "pg", line) for line in probed_lines]
+
+@pytest.mark.parametrize("bench, cell, net, split, instance", PROBED_COPIES)
+def test_loop_copy_matches_top_cell(bench, cell, net, split, instance):
+    top_ports, top_lines = subckt_body((ROOT / "blocks" / "licurve.spice").read_text(), "licurve")
+    probed_ports, probed_lines = subckt_body((ROOT / "benches" / bench).read_text(), cell)
+    assert probed_ports == top_ports + [net, split]
+
+    holders = [line for line in probed_lines if re.search(rf"\b{split}\b", line)]
+    assert len(holders) == 1 and holders[0].startswith(f"{instance} ")
+    restored = [re.sub(rf"\b{split}\b", net, line) for line in probed_lines]
     assert sorted(restored) == sorted(top_lines)
 
 
