@@ -81,6 +81,7 @@ let feedback_mv = (abs(@m.xdut.xmirror.xmf1.msky130_fd_pr__pfet_01v8_lvt[vds]) -
 let feedback_cascode_mv = (abs(@m.xdut.xmirror.xcf.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmirror.xcf.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1e3
 let pullup_mv = (abs(@m.xdut.xmirror.xmp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmirror.xmp.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1e3
 let degenerated_mv = (abs(@m.xdut.xcurv.xm10a.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcurv.xm10a.msky130_fd_pr__nfet_01v8[vdsat]))*1e3
+let divider_cascode_mv = (abs(@m.xdut.xcurv.xmk.msky130_fd_pr__nfet_03v3_nvt[vds]) - abs(@m.xdut.xcurv.xmk.msky130_fd_pr__nfet_03v3_nvt[vdsat]))*1e3
 let tail_mv = (abs(@m.xdut.xamp.xnt1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xamp.xnt1.msky130_fd_pr__nfet_01v8[vdsat]))*1e3
 let top_v = v(xdut.top)
 print top_v
@@ -92,6 +93,7 @@ print feedback_mv
 print feedback_cascode_mv
 print pullup_mv
 print degenerated_mv
+print divider_cascode_mv
 print tail_mv
 .endc
 .end

@@ -28,15 +28,13 @@ xrg20 rg19 dx vss sky130_fd_pr__res_high_po w=0.35 l=50
 xcg din vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ about 2 pF, without it the loop peaks above its DC gain near 0.6 MHz in Range B
 
 * DEGENERATED SIDE, K = 4
-* The drains go straight to the turnaround diode. At l=19 the Early voltage is high enough for the
-* supply rejection, and a cascode here would leave the degenerated side in triode at 125 C.
-xm10a tn din rd vss sky130_fd_pr__nfet_01v8 w=2 l=19 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
-xm10b tn din rd vss sky130_fd_pr__nfet_01v8 w=2 l=19 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
-xm10c tn din rd vss sky130_fd_pr__nfet_01v8 w=2 l=19 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
-xm10d tn din rd vss sky130_fd_pr__nfet_01v8 w=2 l=19 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+xm10a d10 din rd vss sky130_fd_pr__nfet_01v8 w=2 l=19 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+xm10b d10 din rd vss sky130_fd_pr__nfet_01v8 w=2 l=19 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+xm10c d10 din rd vss sky130_fd_pr__nfet_01v8 w=2 l=19 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+xm10d d10 din rd vss sky130_fd_pr__nfet_01v8 w=2 l=19 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
 
 * RANGE SECTION
-xm10r1 tn gr rr1 vss sky130_fd_pr__nfet_01v8 w=2 l=19 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ eight units in series, on in Range A
+xm10r1 d10 gr rr1 vss sky130_fd_pr__nfet_01v8 w=2 l=19 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ eight units in series, on in Range A
 xm10r2 rr1 gr rr2 vss sky130_fd_pr__nfet_01v8 w=2 l=19 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked unit
 xm10r3 rr2 gr rr3 vss sky130_fd_pr__nfet_01v8 w=2 l=19 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked unit
 xm10r4 rr3 gr rr4 vss sky130_fd_pr__nfet_01v8 w=2 l=19 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked unit
@@ -49,4 +47,10 @@ xsr2 din range gr vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2
 xsr3 gr range vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the section off in Range B
 xir1 rangeb range vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xir2 rangeb range vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* CASCODE
+* A native device from dx holds d10 about 0.3 V under din, which leaves both the degenerated side
+* and the cascode 100 mV beyond saturation at 125 C and 1.71 V. An lvt cascode from din would put
+* the degenerated side in triode there.
+xmk tn dx d10 vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.8 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ l stays in the native's only length bin, 0.5 to 0.9 um
 .ends licurve_curv
