@@ -1,7 +1,7 @@
 CONFIG := signoff/licurve.toml
 CROSSED := signoff/crossed.toml
 
-.PHONY: sim test netlists trim-corners crossed curvature startup-codes long
+.PHONY: sim test netlists trim-corners crossed curvature startup-codes long crossings
 
 # MAIN JOB
 sim:
@@ -34,3 +34,7 @@ startup-codes:
 	python3 tools/startup_codes.py
 
 long: trim-corners crossed curvature startup-codes
+
+# CROSSINGS
+crossings:
+	python3 -m licurve.crossings
