@@ -50,3 +50,21 @@ class ResistorUnit:
 # R1, R_D and the trim ladder use the short unit, R2A and R2B the long one.
 SHORT_UNIT = ResistorUnit(width_um=2.85, length_um=1.6)
 LONG_UNIT = ResistorUnit(width_um=0.35, length_um=50.0)
+
+
+@dataclass(frozen=True)
+class ResistorString:
+    parts: tuple  # (unit, count) pairs in series
+
+    def ohm(self, temp_k):
+        return sum(count * unit.ohm(temp_k) for unit, count in self.parts)
+
+    def ratio(self, temp_k, reference_k=ROOM_K):
+        return self.ohm(temp_k) / self.ohm(reference_k)
+
+
+def string_of(unit, count, tail=None):
+    parts = [(unit, count)]
+    if tail is not None:
+        parts.append((tail, 1))
+    return ResistorString(tuple(parts))
