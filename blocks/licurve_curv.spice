@@ -34,14 +34,22 @@ xm10c d10 din rd vss sky130_fd_pr__nfet_01v8 w=2 l=19 ad=0.58 as=0.58 pd=4.58 ps
 xm10d d10 din rd vss sky130_fd_pr__nfet_01v8 w=2 l=19 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
 
 * RANGE SECTION
-xm10r1 d10 gr rr1 vss sky130_fd_pr__nfet_01v8 w=2 l=19 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ eight units in series, on in Range A
+xm10r1 d10 gr rr1 vss sky130_fd_pr__nfet_01v8 w=2 l=19 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sixteen units in series, on in Range A, about 1.4% of I_C
 xm10r2 rr1 gr rr2 vss sky130_fd_pr__nfet_01v8 w=2 l=19 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked unit
 xm10r3 rr2 gr rr3 vss sky130_fd_pr__nfet_01v8 w=2 l=19 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked unit
 xm10r4 rr3 gr rr4 vss sky130_fd_pr__nfet_01v8 w=2 l=19 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked unit
 xm10r5 rr4 gr rr5 vss sky130_fd_pr__nfet_01v8 w=2 l=19 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked unit
 xm10r6 rr5 gr rr6 vss sky130_fd_pr__nfet_01v8 w=2 l=19 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked unit
 xm10r7 rr6 gr rr7 vss sky130_fd_pr__nfet_01v8 w=2 l=19 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked unit
-xm10r8 rr7 gr rd vss sky130_fd_pr__nfet_01v8 w=2 l=19 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked unit
+xm10r8 rr7 gr rr8 vss sky130_fd_pr__nfet_01v8 w=2 l=19 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked unit
+xm10r9 rr8 gr rr9 vss sky130_fd_pr__nfet_01v8 w=2 l=19 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked unit
+xm10r10 rr9 gr rr10 vss sky130_fd_pr__nfet_01v8 w=2 l=19 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked unit
+xm10r11 rr10 gr rr11 vss sky130_fd_pr__nfet_01v8 w=2 l=19 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked unit
+xm10r12 rr11 gr rr12 vss sky130_fd_pr__nfet_01v8 w=2 l=19 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked unit
+xm10r13 rr12 gr rr13 vss sky130_fd_pr__nfet_01v8 w=2 l=19 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked unit
+xm10r14 rr13 gr rr14 vss sky130_fd_pr__nfet_01v8 w=2 l=19 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked unit
+xm10r15 rr14 gr rr15 vss sky130_fd_pr__nfet_01v8 w=2 l=19 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked unit
+xm10r16 rr15 gr rd vss sky130_fd_pr__nfet_01v8 w=2 l=19 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked unit
 xsr1 din rangeb gr vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes din in Range A
 xsr2 din range gr vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt, din sits near 1.2 V
 xsr3 gr range vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the section off in Range B

@@ -36,19 +36,19 @@ xnc3 pf ncb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4
 xpf pf pf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ feedback cascode bias, W/L 1/3 sits lower than pc so the feedback units keep 100 mV at 125 C
 
 * TURNAROUND
-xmt1 tn tn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ diode, five units carry the degenerated side's current, 160 um2 each for the ratio's mismatch
-xmt2 tn tn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ diode
-xmt3 tn tn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ diode
-xmt4 tn tn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ diode
-xmt5 tn tn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ diode
-xmf1 df tn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ feedback into the divider diode's drain
-xmf2 df tn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ feedback
-xmf3 df tn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ feedback
-xmf4 df tn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ feedback
+xmt1 tn tn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=3 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ diode, five units carry the degenerated side's current, l=3 sits mid-bin, where the divider's exponent moves least from corner to corner
+xmt2 tn tn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=3 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ diode
+xmt3 tn tn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=3 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ diode
+xmt4 tn tn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=3 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ diode
+xmt5 tn tn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=3 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ diode
+xmf1 df tn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=3 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ feedback into the divider diode's drain
+xmf2 df tn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=3 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ feedback
+xmf3 df tn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=3 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ feedback
+xmf4 df tn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=3 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ feedback
 xcf dx pf df vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ cascode, dx would otherwise follow the supply
-xmf5 df tn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=8 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ three quarters of the fifth unit
-xmp din tn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ last quarter pulls din above dx through xrg, uncascoded, so it is kept small
-xmc1 top tn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=17.2 l=8 ad=4.988 as=4.988 pd=34.98 ps=34.98 $ I_C into TOP, uncascoded because TOP leaves too little room for a cascode at 125 C and 1.71 V, l=8 keeps its drain's share of the supply small
-xms1 ibs tn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ second stage bias, two units
-xms2 ibs tn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ second stage bias
+xmf5 df tn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.25 l=3 ad=3.262 as=3.262 pd=23.08 ps=23.08 $ three quarters of the fifth unit
+xmp din tn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=6 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ quarter unit pulls din above dx through xrg, uncascoded, so it is kept small and long
+xmc1 top tn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=22.5 l=6 ad=6.525 as=6.525 pd=45.58 ps=45.58 $ I_C into TOP, uncascoded because TOP leaves too little room for a cascode at 125 C and 1.71 V, l=6 keeps its drain's share of the supply small
+xms1 ibs tn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=3 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ second stage bias, two units
+xms2 ibs tn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=3 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ second stage bias
 .ends licurve_mirror
