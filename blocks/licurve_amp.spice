@@ -4,10 +4,10 @@
 * The core-derived current on ibn flows through xd1 and then xnb, so ibn sits at VGS(xnb) + VGS(xd1)
 * and drives the input cascodes. xd1 matches a cascode in size and current, so the pair's drains sit
 * one VGS(xnb) above ground, 0.50 to 0.61 V over the corners, whatever the second stage does.
-xd1 ibn ibn nb vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ replica of a cascode, same size and current
-xnb nb nb vss vss sky130_fd_pr__nfet_01v8 w=12 l=1.2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ diode for the core-derived 1.8 uA; l=1.2, as l=1 falls in a bin with negative eta0 at ss
-xnt1 tail nb vss vss sky130_fd_pr__nfet_01v8 w=12 l=1.2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ tail, two units; W/L 10 leaves 78 mV over VDS,sat at ff, 125 C, 1.71 V; small gate area keeps the nb pole far above the crossover
-xnt2 tail nb vss vss sky130_fd_pr__nfet_01v8 w=12 l=1.2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ tail, two units
+xd1 ibn ibn nb vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ replica of a cascode, same size and current
+xnb nb nb vss vss sky130_fd_pr__nfet_01v8 w=18 l=1.2 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ diode for the core-derived 2.7 uA; l=1.2, as l=1 falls in a bin with negative eta0 at ss
+xnt1 tail nb vss vss sky130_fd_pr__nfet_01v8 w=18 l=1.2 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ tail, two units; W/L 10 leaves 78 mV over VDS,sat at ff, 125 C, 1.71 V; small gate area keeps the nb pole far above the crossover
+xnt2 tail nb vss vss sky130_fd_pr__nfet_01v8 w=18 l=1.2 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ tail, two units
 
 * INPUT CASCODES
 * The pair's output conductance (0.24 uS) was ten times the load's, so it carried most of the

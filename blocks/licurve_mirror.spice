@@ -24,7 +24,7 @@ xmo5 tb pg vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=
 xcob base pc tb vdd sky130_fd_pr__pfet_01v8_lvt w=116 l=1 ad=33.64 as=33.64 pd=232.6 ps=232.6 $ cascode for the 9 uA into the base
 
 * BIAS COPIES
-xmi ibn pg vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ amplifier bias, one unit
+xmi ibn pg vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=4 ad=17.4 as=17.4 pd=120.6 ps=120.6 $ amplifier bias, one and a half units, for the input pair's thermal noise
 xms isu pg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ start-up sense, half unit
 
 * CASCODE BIAS
@@ -48,7 +48,7 @@ xmf4 df tn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=3 ad=4.35 as=4.35 pd=30.58
 xcf dx pf df vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ cascode, dx would otherwise follow the supply
 xmf5 df tn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.25 l=3 ad=3.262 as=3.262 pd=23.08 ps=23.08 $ three quarters of the fifth unit
 xmp din tn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=6 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ quarter unit pulls din above dx through xrg, uncascoded, so it is kept small and long
-xmc1 top tn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=22.5 l=6 ad=6.525 as=6.525 pd=45.58 ps=45.58 $ I_C into TOP, uncascoded because TOP leaves too little room for a cascode at 125 C and 1.71 V, l=6 keeps its drain's share of the supply small
+xmc1 top tn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=44.16 l=12 ad=12.81 as=12.81 pd=88.9 ps=88.9 $ I_C into TOP, uncascoded because TOP leaves too little room for a cascode at 125 C and 1.71 V, l=12 keeps its drain's share of the supply small
 xms1 ibs tn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=3 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ second stage bias, two units
 xms2 ibs tn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=3 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ second stage bias
 .ends licurve_mirror

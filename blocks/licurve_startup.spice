@@ -10,7 +10,7 @@ xs5 tail kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps
 * DIVIDER KICK
 * The switch opens once a copy of the divider current outruns a core-derived pull-down, so no
 * kick current is left in the divider's law in operation.
-xk1 kf pg vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=4 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ two core units, about 3.6 uA, charge the divider gates and xcg within a few us
+xk1 kf pg vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ about 3.6 uA charges the divider gates and xcg within a few us, short so it loads the gate line little
 xk2 din kg kf vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch
 xk3 kg tn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=3 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ two turnaround units sense the divider
 xk4 kg isu vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a quarter of xs1's current, so the sense wins by 4:1 or more once the divider runs
