@@ -1,14 +1,18 @@
 CONFIG := signoff/licurve.toml
 CROSSED := signoff/crossed.toml
 
-.PHONY: sim test netlists trim-corners crossed curvature startup-codes long crossings
+.PHONY: deps sim test netlists divider-law trim-corners crossed curvature startup-codes long crossings
+
+# PYTHON PACKAGES
+deps:
+	python3 -m pip install --quiet --disable-pip-version-check numpy pytest
 
 # MAIN JOB
-sim:
+sim: deps
 	signoff sim $(CONFIG) dc --corner tt
 
 # CI
-test:
+test: deps
 	python3 -m pytest -q
 	signoff run $(CONFIG)
 	signoff run $(CROSSED)
@@ -17,8 +21,11 @@ test:
 
 # GENERATED NETLISTS
 netlists:
-	python3 tools/gen_rmatch.py --r1-units 24 --r2-units 72 --rd-units 116
-	python3 tools/gen_trim.py --base-units 114 --output blocks/licurve_trim.spice
+	python3 tools/gen_rmatch.py --r1-units 24 --r1-parallel 2 --r2-units 41 --r2-tail-um 31 --rd-units 215
+	python3 tools/gen_trim.py --base-units 136 --step-units 27 --base-tail-um 1.072
+
+divider-law:
+	python3 tools/divider_law.py
 
 # LONGER RUNS
 trim-corners:

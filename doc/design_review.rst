@@ -2,10 +2,12 @@ Design review
 =============
 
 The plan was reviewed before design work, by hand calculation from the kit's model equations, and
-the fixes are in the architecture. A second reading of the plan added three cases (12 to 14), which
-were then run on the first circuit. The table keeps each failing case, its severity, the fix or the
-reason for none, and the test or run that covers it. Rows of the sign-off tool are named as
-``configuration.row``, and a cover that is not built yet is on the pending list.
+the fixes are in the architecture. A second reading of the plan added three cases, which were run on
+the first circuit and are kept here as P1 to P3. The first circuit was then reviewed by running it
+(cases 12 to 25), and the revised plan carries their fixes. The table keeps each failing case, its
+severity, the fix or the reason for none, and the test or run that covers it. Rows of the sign-off
+tool are named as ``configuration.row``, and a cover that is not built yet, or a row that is still
+missed, is on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -93,7 +95,7 @@ reason for none, and the test or run that covers it. Rows of the sign-off tool a
      - Minor
      - Pair deep in weak inversion (W/L 100), tail devices widened to w=6.
      - ``crossed.tail_margin`` (headroom bench, ff, 125 C, 1.71 V).
-   * - 12
+   * - P1
      - A start-up bench that measures settling against VREF's own final value passes a core left in
        the state where R2 alone conducts.
      - Serious
@@ -102,7 +104,7 @@ reason for none, and the test or run that covers it. Rows of the sign-off tool a
        transient ends outside 1% of it.
      - ``licurve.startup`` and ``licurve.supply_current``. A start-up variant that settled at
        0.77 V with the pnps off failed this bench (design notes).
-   * - 13
+   * - P2
      - A trim search that resets the netlist for each code could compare different dies and pass
        by selection.
      - Serious
@@ -110,11 +112,93 @@ reason for none, and the test or run that covers it. Rows of the sign-off tool a
        read again differs by more than 1 uV, or when the trimmed run differs from the search.
      - ``tests/test_trim_codes.py`` (no reset in the decks), ``tests/test_trim_results.py`` (a
        changed repeat fails), and every sample of ``licurve.trimmed_vref``.
-   * - 14
+   * - P3
      - The locked corners pair slow transistors with high resistance. Crossed, the divider's ratio
        moves with beta times R squared and the trim cannot remove its slope.
      - Serious
-     - Not fixed yet. The divider's sensitivity to the crossing must come down.
-     - ``crossed.tc_range_a_crossed`` and ``crossed.tc_range_b_crossed`` at ss with low
-       resistance and ff with high resistance, both supplies. They read 88.5 to 171 ppm/C in
-       Range A and 77.8 to 135 ppm/C in Range B (pending).
+     - Handled under case 12.
+     - ``crossed.tc_range_a_crossed`` and ``crossed.tc_range_b_crossed``.
+   * - 12
+     - The divider follows 1/(beta R_D^2) and the trim scaled all of R_T * I2, so the divider's spread
+       left slope: 30 to 34 ppm/C at slow_cold and 88 to 171 ppm/C with the corners crossed.
+     - Serious
+     - Divider units of 2/19 um, well away from the narrow-width and bin edges, and the knob carries
+       I_C alone (f = 0), chosen from the f table in the design notes. The overdrive sits as high as
+       the feedback's headroom at 125 C and 1.71 V allows, which the level-shifted diode raised.
+     - ``licurve.tc_range_a``, ``licurve.tc_range_b``, ``crossed.tc_range_a_crossed``,
+       ``crossed.tc_range_b_crossed`` and the divider bench at five corners (design notes).
+   * - 13
+     - The trimmed TC over mismatch fails at the outer corners, up to 53 ppm/C at slow_cold.
+     - Serious
+     - Turnaround units of 45 um2, R1 with four times the area, a cascoded amplifier input. The
+       knob's steep exponent still turns every non-I_C level error into slope (design notes).
+     - ``licurve.tc_range_a_mismatch`` and ``licurve.tc_range_b_mismatch`` over 20 samples at tt,
+       slow_cold and fast_hot.
+   * - 14
+     - Supply rejection at ff, 125 C and 1.71 V reads 33.4 dB, with the turnaround near saturation.
+     - Serious
+     - The divider's feedback enters below din through a level shift, the feedback has its own
+       cascode bias, the uncascoded pull-up is a quarter unit, the I_C source is l=12.
+     - ``crossed.psrr_hot_low_supply`` and ``licurve.psrr``.
+   * - 15
+     - The degenerated side is in triode at the hot end, so I_C follows thresholds there.
+     - Serious
+     - A native cascode from dx holds d10 about 0.3 V under din.
+     - ``crossed.degenerated_margin`` and ``crossed.divider_cascode_margin``.
+   * - 16
+     - The tail margin row was eased to 0 mV and the tail showed 9.7 mV.
+     - Serious
+     - The row holds 50 mV again, and the tail is 18/1.2 um per unit.
+     - ``crossed.tail_margin``.
+   * - 17
+     - The amplifier's systematic offset drifts with the sink-to-tail ratio, 0.28 mV over 0 to 70 C at
+       ss with low resistance.
+     - Serious
+     - Cascodes on the input pair's drains, biased by a replica stacked on the tail diode. The pair's
+       own output conductance carried most of the error, so a load cascode alone would not do.
+     - A - B from -40 to 125 C at tt and both crossed corners (design notes), and the tc rows.
+   * - 18
+     - The sizing never sized the divider: typed-in exponent, R2 of 39 units against 72 built.
+     - Serious
+     - ``python3 -m licurve.sizing`` takes the divider's law from the divider bench at five corners
+       (``tests/cases/divider_law.csv``) and solves R2, R_D and R_B beside the built values.
+     - ``tests/test_sizing.py``.
+   * - 19
+     - A sink biased from the core would put a right-half-plane pole inside the crossover.
+     - Serious
+     - The sink stays on the turnaround's copy (``ibs``).
+     - ``licurve.stability`` in both ranges.
+   * - 20
+     - A 3 mV step cap gives at most 45.0 mV in 15 steps.
+     - Serious
+     - The step is sized at the corner where it is smallest. With f = 0 it follows the divider's
+       level, so its spread over the corners is wider than 3.1 to 4.2 mV (design notes).
+     - ``licurve.trim_span_down`` and ``licurve.trim_span_up``.
+   * - 21
+     - The divider's loop gain is 0.67 for K = 4 in the square law, and the first circuit peaked at
+       0.84 with no bench.
+     - Serious
+     - K = 4 with the body effect of the degenerated side, and 2 pF on din against a peak above the
+       DC gain near 0.6 MHz in Range B.
+     - ``licurve.divider_loop`` and ``crossed.divider_loop_crossed``, both ranges.
+   * - 22
+     - The headroom bench at code 0 tests a nominal die.
+     - Minor
+     - The bench adds 18 ladder units under the base, which lifts TOP by about the down-span.
+     - The ``crossed`` headroom rows at ff, 125 C, 1.71 V.
+   * - 23
+     - The model's trim step must follow temperature and the correction must be taken at TOP.
+     - Minor
+     - Not built yet. The Verilog-A model is later work.
+     - On the pending list (``model``).
+   * - 24
+     - Mirror, R1 and pnp mismatch are PTAT, not flat.
+     - Minor
+     - The spread of each shape was measured cell by cell (design notes) and f chosen on it.
+     - ``licurve.tc_range_a_mismatch`` and the mismatch breakdown in the design notes.
+   * - 25
+     - The README's two commands did not set up a fresh machine.
+     - Minor
+     - ``make sim`` and ``make test`` install NumPy and pytest first, and the README gives the run
+       time of ``make test``.
+     - ``.ci/run`` on a clean clone with an empty HOME.

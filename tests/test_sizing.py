@@ -274,9 +274,6 @@ def test_model_follows_the_built_range_step(sizing):
     assert sizing.built_step_mv(code) == pytest.approx(sizing.figures["range_step_mv"], abs=0.5)
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "the circuit as built is not centred: at code 16 it reads 1.187 V with -95.6 uV/K at 35 C, and the "
-    "solved R2 of about 54 long units, tried in a scratch copy of the circuit, gives 0.4 ppm/C in Range A"))
 def test_solved_r2_matches_the_circuit(sizing):
     assert sizing.range_a.r2_ohm == pytest.approx(sizing.as_built.r2_ohm, rel=0.10)
 
@@ -289,8 +286,5 @@ def test_zero_tc_voltage_matches_the_circuit(sizing):
     assert sizing.range_a.zero_tc() == pytest.approx(sizing.sweep.zero_tc(), abs=2e-3)
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "the built RANGE section steps I_C by 2.7%, twice the step that gives the smallest Range B box once "
-    "Range A is flat, and the trim bench reads it at code 21 rather than 16"))
 def test_range_b_step_matches_the_circuit(sizing):
     assert sizing.step_mv == pytest.approx(sizing.figures["range_step_mv"], abs=0.5)

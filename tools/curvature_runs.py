@@ -10,8 +10,8 @@ from licurve.kit import circuit_text, scratch_header, scratch_run_dir  # noqa: E
 from licurve.spice import SimulationError, parse_print_file, parse_sweep_file, run_ngspice  # noqa: E402
 
 RANGE_A_TEMPS_C = [float(t) for t in range(0, 71)]
-EXTRA_UA = [0.0, 0.1, 0.2, 0.3, 0.4, 0.5]
-I_C_DEVICES = ("xmc1", "xmc2")
+EXTRA_UA = [0.0, 0.04, 0.08, 0.12, 0.16, 0.2]
+I_C_DEVICES = ("xmc1",)
 
 
 def without_turnaround_output(cell, text):
@@ -64,7 +64,7 @@ def divider_run(run_dir):
         redirect = ">" if index == 0 else ">>"
         control += [f"alter iextra dc = {extra * 1e-6:.3e}", "op",
                     f"let vref_{index} = v(vref)",
-                    f"let ic_{index} = @m.xlicurve.xcurv.xmk.msky130_fd_pr__nfet_01v8_lvt[id]",
+                    f"let ic_{index} = abs(@m.xlicurve.xmirror.xmc1.msky130_fd_pr__pfet_01v8_lvt[id])",
                     f"print vref_{index} {redirect} divider.txt", f"print ic_{index} >> divider.txt"]
     run(run_dir, "divider", deck(False, control))
     indices = range(len(EXTRA_UA))
