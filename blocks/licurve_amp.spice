@@ -4,15 +4,15 @@
 * The core-derived current on ibn flows through xd1 and then xnb, so ibn sits at VGS(xnb) + VGS(xd1)
 * and drives the input cascodes. xd1 matches a cascode in size and current, so the pair's drains sit
 * one VGS(xnb) above ground, 0.50 to 0.61 V over the corners, whatever the second stage does.
-xd1 ibn ibn nb vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ replica of a cascode, same size and current
-xnb nb nb vss vss sky130_fd_pr__nfet_01v8 w=18 l=1.2 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ diode for the core-derived 2.7 uA; l=1.2, as l=1 falls in a bin with negative eta0 at ss
-xnt1 tail nb vss vss sky130_fd_pr__nfet_01v8 w=18 l=1.2 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ tail, two units; W/L 10 leaves 78 mV over VDS,sat at ff, 125 C, 1.71 V; small gate area keeps the nb pole far above the crossover
+xd1 ibn ibn nb vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ replica of a cascode, same size and current
+xnb nb nb vss vss sky130_fd_pr__nfet_01v8 w=18 l=1.2 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ diode for 2.7 uA from the core, l=1 falls in a bin with negative eta0 at ss
+xnt1 tail nb vss vss sky130_fd_pr__nfet_01v8 w=18 l=1.2 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ tail, two units, W/L 15 for the margin at 125 C and 1.71 V, small area keeps the nb pole above the crossover
 xnt2 tail nb vss vss sky130_fd_pr__nfet_01v8 w=18 l=1.2 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ tail, two units
 
 * INPUT CASCODES
 * The pair's output conductance (0.24 uS) was ten times the load's, so it carried most of the
 * balance error; the cascodes hold both drains at the same voltage.
-xca la ibn da vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ lvt leaves 0.16 V or more of VDS at slow_cold; small gate area keeps the ibn pole high
+xca la ibn da vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ lvt for VDS at slow_cold, small area keeps the ibn pole high
 xcb lb ibn db vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ matched to xca
 
 * FIRST STAGE LOAD
@@ -22,8 +22,8 @@ xpl2 lb la vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.6 p
 * SECOND STAGE
 * The sink is biased from the divider, not from pg. A sink copied from pg closes a positive loop
 * through the gate line, whose negative conductance put a right-half-plane pole near 300 kHz.
-xsb ibs ibs vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode for 2.3 uA from the turnaround
-xp2 pg lb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=3 ad=2.18 as=2.18 pd=15.58 ps=15.58 $ 22 um2 of gate on lb for the second pole; W/L 2.5, weaker than the load ratio, so the start-up kick outpulls it
+xsb ibs ibs vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode for about 1.2 uA from the turnaround
+xp2 pg lb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=3 ad=2.18 as=2.18 pd=15.58 ps=15.58 $ small gate on lb, and weak enough that the start-up kick outpulls it
 xn21 pg ibs vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit
 xn22 pg ibs vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit
 xn23 pg ibs vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit
@@ -40,5 +40,5 @@ xcc6 lb cz sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ Miller unit
 xcc7 lb cz sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ Miller unit
 xcc8 lb cz sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ Miller unit
 xcc9 lb cz sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ Miller unit
-xrz cz pg vss sky130_fd_pr__res_high_po w=0.35 l=48 $ about 46 kOhm puts the zero on the gate line pole from 0.6 to 1.4 times today's ibs
+xrz cz pg vss sky130_fd_pr__res_high_po w=0.35 l=48 $ about 46 kOhm puts the zero on the gate line pole over a 0.6 to 1.4 range of ibs
 .ends licurve_amp

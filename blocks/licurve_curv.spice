@@ -3,7 +3,7 @@
 * DIODE
 * The gate sits one xrg drop above the drain, so the cascoded feedback into dx keeps its headroom
 * at 125 C and 1.71 V while din carries the full overdrive.
-xm9 dx din vss vss sky130_fd_pr__nfet_01v8 w=2 l=19 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ overdrive near 0.5 V at 27 C, where the exponent moves least with beta times R
+xm9 dx din vss vss sky130_fd_pr__nfet_01v8 w=2 l=19 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2/19 mid-bin, as much overdrive as the pull-up's headroom at 125 C allows
 xrg1 din rg1 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ level shift, the pull-up's current through 20 units
 xrg2 rg1 rg2 vss sky130_fd_pr__res_high_po w=0.35 l=50
 xrg3 rg2 rg3 vss sky130_fd_pr__res_high_po w=0.35 l=50

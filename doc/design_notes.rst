@@ -1,25 +1,536 @@
 Design notes
 ============
 
-Each entry is a failure met while sizing the first circuit, with its cause and its fix. Figures are
-from schematic runs with ``signoff sim`` or from scratch decks of the same cells, as stated.
+These notes keep the decisions and the failures met while sizing Licurve, each with its cause and
+its fix. Figures are from schematic runs, either with ``signoff sim`` or with scratch decks of the
+same cells and the kit's continuous models, as each section says. A figure that comes from the
+circuit of an earlier commit says which.
 
 Curvature correction at tt
 --------------------------
 
-The correction is the point of the part, so two runs at tt show that it works in the first circuit.
-Both come from ``make curvature`` (``tools/curvature_runs.py``), schematic, Range A, code 16.
+Both runs come from ``make curvature`` (``tools/curvature_runs.py``) on the circuit of commit
+22c4cc5, schematic, Range A, code 16.
 
-- With the divider, VREF is 1.19917 V at 27 C and the Range A box TC is 2.98 ppm/C.
-- With the two turnaround devices that carry I_C into TOP removed (the divider still runs), VREF
-  falls to 1.10018 V and the box TC is 451 ppm/C. I_C is about a quarter of I2 here, so without it
-  the part is far from its zero-TC point, and no code of the ladder brings it back.
-- An extra current into the divider diode raises the divider output from 5.47 to 6.38 uA in five
-  steps, and VREF rises with every step, from 1.19917 to 1.21721 V. The correction adds to TOP, as
-  the turnaround is meant to make it.
+- With the divider, VREF is 1.19997 V at 27 C and the Range A box TC is 0.29 ppm/C.
+- With the I_C source (``xmc1``) removed, the divider still running, VREF falls to 1.12763 V and the
+  box TC is 413 ppm/C.
+- An extra current into the divider's diode in five steps of 40 nA raises I_C from 0.385 to
+  0.437 uA, and VREF rises with every step, from 1.19997 to 1.20981 V, so the correction adds to
+  TOP.
+
+Divider
+-------
+
+The divider is a beta multiplier of nfet_01v8 units of 2/19 um: one diode (xm9) and four degenerated
+units (xm10a to xm10d) on R_D of 215 short res_high_po units. Its current is about 3 uA at tt. The
+degenerated side carries a native cascode whose gate is the diode's drain. RANGE switches a section
+of sixteen stacked units, on in Range A.
+
+Geometry
+~~~~~~~~
+
+We ran the divider's ratio I_C / I_core at 27 C and its exponent over 0 to 70 C at five corners for
+each candidate. The table holds the scan made with the divider's kick released, on scratch decks of
+the whole circuit as it stood then (turnaround units of 10/4 um, the first circuit's amplifier, no
+cascode on the degenerated side). Each corner gives the level against tt and the exponent's shift.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Unit W/L, K, R_D units
+     - Divider at tt
+     - slow_cold
+     - fast_hot
+     - ss, low R
+     - ff, high R
+   * - 2/19, 2, 120
+     - 3.65 uA
+     - -10.8%, -0.010
+     - +14.9%, +0.016
+     - +21.1%, +0.031
+     - -15.2%, -0.044
+   * - 2/19, 2, 160
+     - 1.98 uA
+     - -11.1%, -0.053
+     - +15.6%, +0.056
+     - +21.8%, +0.089
+     - -15.2%, -0.101
+   * - 1.5/19, 2, 150
+     - 3.23 uA
+     - -9.8%, -0.008
+     - +13.7%, +0.018
+     - +22.4%, -0.003
+     - -15.9%, -0.041
+   * - 2/12, 2, 90
+     - 4.03 uA
+     - -11.2%, -0.032
+     - +15.5%, +0.031
+     - +21.5%, +0.058
+     - -15.4%, -0.084
+   * - 2/8, 2, 70
+     - 4.37 uA
+     - -11.4%, -0.061
+     - +16.1%, +0.063
+     - +21.9%, +0.101
+     - -15.3%, -0.128
+   * - 2/19, 4, 210
+     - 3.40 uA
+     - -10.7%, -0.039
+     - +15.1%, +0.041
+     - +22.2%, +0.068
+     - -15.7%, -0.086
+   * - 2/19, 5, 230
+     - 3.45 uA
+     - -10.6%, -0.045
+     - +15.0%, +0.047
+     - +22.3%, +0.078
+     - -15.6%, -0.094
+   * - 4/19, 2, 70
+     - 4.98 uA
+     - -12.6%, -0.038
+     - +17.3%, +0.029
+     - +19.6%, +0.047
+     - -14.1%, -0.075
+   * - 4/19, 4, 90
+     - 8.91 uA
+     - -12.1%, -0.015
+     - +16.5%, -0.003
+     - +18.7%, -0.048
+     - -13.9%, -0.031
+   * - 6/19, 4, 65
+     - 10.95 uA
+     - -12.7%, -0.026
+     - +17.3%, +0.002
+     - +17.9%, +0.006
+     - -13.2%, -0.048
+   * - 10/19, 4, 40
+     - 16.96 uA
+     - -12.9%, -0.016
+     - +16.9%, -0.010
+     - +15.7%, +0.007
+     - -11.7%, -0.045
+
+The level stays within the +-25% budget everywhere. The exponent's shift is set by the overdrive:
+the exponent rises with the overdrive and flattens near 0.6 to 0.7 V at 27 C, and the resistor
+corner moves the overdrive as 1/(beta R_D). Wider units reach that overdrive only at 9 to 17 uA,
+which the supply current cannot afford, and longer units at the same current reach it at a lower
+overdrive than a short one at the same W/L. We took 2/19 um, the middle of its width and length
+bins. K = 2 and 3 spread a little less than K = 4 but the divider's loop gain is then -2.1 and
+-2.8 dB. K = 4 gives -3.3 to -3.6 dB, so K = 4.
+
+The divider bench on the final circuit (``tests/cases/divider_law.csv``, made by
+``python3 tools/divider_law.py`` on the circuit of commit 22c4cc5) reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - I_C / I_core at 27 C
+     - Level against tt
+     - Exponent
+     - Shift
+   * - tt
+     - 0.0527
+     - 
+     - 0.952
+     - 
+   * - slow_cold
+     - 0.0468
+     - -11.0%
+     - 0.937
+     - -0.015
+   * - fast_hot
+     - 0.0609
+     - +15.6%
+     - 0.974
+     - +0.022
+   * - ss, low R
+     - 0.0655
+     - +24.3%
+     - 1.019
+     - +0.066
+   * - ff, high R
+     - 0.0440
+     - -16.4%
+     - 0.883
+     - -0.069
+
+The level meets its +-25% budget. The exponent meets +-0.05 at the three locked corners and misses
+it with the corners crossed, where the resistor corner moves the overdrive without the transistor
+corner to pull it back.
+
+Headroom at 125 C and the level-shifted diode
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The overdrive that the exponent wants puts din near 1.5 V at 125 C, because the overdrive grows
+about as T^1.6. A cascoded feedback into din then needs two devices 100 mV beyond saturation in the
+0.2 to 0.3 V that 1.71 V leaves. With the first arrangement (feedback into din, a cascode on the
+degenerated side from din) the supply rejection at ff, 125 C and 1.71 V fell to 18 to 23 dB,
+because the feedback sat in triode, and the degenerated side sat 20 to 40 mV inside saturation.
+
+Fix: the diode's gate sits above its drain by the drop of xrg (20 long units), which a quarter
+turnaround unit (``xmp``) pulls up. The cascoded feedback enters at the drain ``dx``, about 0.3 V
+lower. The cascode on the degenerated side (``xmk``) is a native nfet_03v3_nvt with its gate on dx,
+because an lvt cascode from din needs more VGS than the diode's threshold leaves. The feedback
+cascode has its own bias (``pf``). At ff, 125 C, 1.71 V on the die that needs code 0 every divider
+and turnaround device is 119 mV or more beyond saturation (headroom bench). The pull-up is the last
+limit: it needs VDD - din of about 0.27 V, which caps the overdrive at about 0.55 V at 27 C.
+
+Divider loop peaking in Range B
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The divider loop bench read -3.45 dB at DC and -2.98 dB near 0.56 MHz at tt in Range B, and
+-2.66 dB at fast_hot. In Range A the section's gates load din through the switches and no peak
+shows. A capacitor across xrg helped only in part. Fix: 2 pF of MIM from din to ground (``xcg``).
+1.5 pF was nearly enough in a scratch run, 0.5 pF was not.
+
+Divider start-up
+~~~~~~~~~~~~~~~~
+
+The divider's kick is a copy of the core current switched into din while a sense of the divider
+(``xk3``, two turnaround units) is weaker than a core-derived pull-down (``xk4``). With a 0.3 uA kick
+the start-up bench gave 48 us at slow_cold and 30 us at tt: the kick charged about 6 pF of divider
+gates and xcg, and until the divider ran the amplifier's sink (biased from the turnaround) was off,
+so the main loop could not regulate and the core kick fired again. Fix: a 3.6 uA kick (40/2 um, kept
+short to load pg little) and a wider switch. The dc bench prints the kick's current once the
+divider runs, 16 fA at tt.
+
+A permanent kick spoils the law
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first geometry scans ran with the first circuit's 0.3 uA kick still on in operation. It raised
+the divider's current by up to a quarter at low current and lowered its exponent, and the scans
+read up to 0.5 of exponent shift wrongly. They were run again with the released kick, which is the
+table above.
+
+Turnaround geometry and bin edges
+---------------------------------
+
+The turnaround units set the exponent's corner shift almost as much as the divider does. Scratch
+decks at R_D of 205 units with the new amplifier gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Turnaround unit
+     - Exponent at tt
+     - slow_cold
+     - fast_hot
+     - ss, low R
+     - ff, high R
+   * - 10/4 um
+     - 0.801
+     - -0.011
+     - +0.019
+     - +0.073
+     - -0.078
+   * - 20/8 um
+     - 0.755
+     - -0.026
+     - +0.028
+     - +0.074
+     - -0.085
+   * - 20/4 um
+     - 0.862
+     - -0.010
+     - +0.018
+     - +0.074
+     - -0.075
+   * - 10/2 um
+     - 0.884
+     - +0.021
+     - -0.006
+     - +0.076
+     - -0.076
+   * - 10/3 um
+     - 0.829
+     - +0.000
+     - +0.011
+     - +0.075
+     - -0.078
+   * - 15/3 um
+     - 0.874
+     - +0.003
+     - +0.008
+     - +0.075
+     - -0.075
+
+L = 4 and 8 um sit on the pfet_01v8_lvt length bin edges, and the exponent follows the bin. We took
+15/3 um, mid-bin in length and width. The I_C source (``xmc1``) and the pull-up are longer (l=12 and
+l=6) for supply rejection; the I_C source runs at the units' current density, and the divider bench
+reads the same ratio and exponent as with l=3.
+
+Knob share f
+------------
+
+The tap string carries I_C + f a I_core. We centred the circuit for each f (R2, the base, I_C and
+the step) and ran the trim search at the five corners at both supplies and over 20 fixed seeds at
+each locked corner (scratch decks of the trim search, circuit of commit 22c4cc5, with the seeds
+1001 to 1020). Range A box TC after trim, ppm/C:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - f = 0
+     - f = 2/5
+     - f = 1
+   * - tt, 1.71 / 1.89 V
+     - 0.9 / 1.0
+     - 0.8 / 1.3
+     - 0.8 / 1.3
+   * - slow_cold, 1.71 / 1.89 V
+     - 15.8 / 14.2
+     - 31.8 / 30.0
+     - 27.0 / 25.3
+   * - fast_hot, 1.71 / 1.89 V
+     - 24.7 / 26.7
+     - 31.9 / 34.4
+     - 34.0 / 36.3
+   * - ss with low R, 1.71 / 1.89 V
+     - 18.1 / 3.1
+     - 39.8 / 42.6
+     - 56.3 / 59.0
+   * - ff with high R, 1.71 / 1.89 V
+     - 5.1 / 3.6
+     - 33.9 / 32.1
+     - 38.9 / 37.2
+   * - 20 seeds at tt, worst / mean
+     - 44.1 / 18.8
+     - 23.7 / 10.6
+     - 28.0 / 9.2
+   * - 20 seeds at slow_cold, worst / mean
+     - 50.6 / 22.2
+     - 51.8 / 26.7
+     - 55.4 / 31.0
+   * - 20 seeds at fast_hot, worst / mean
+     - 48.7 / 19.4
+     - 58.2 / 37.7
+     - 58.5 / 37.4
+   * - Trim step, locked corners
+     - 3.01 to 3.91 mV
+     - 4.69 to 5.00 mV
+     - 3.44 to 3.56 mV
+
+Range B follows the same order (f = 0: 4.0 to 35.6 ppm/C at the corners). f = 0 is the only share
+that holds the corners, because the divider's level moves by -13% to +19% and only a knob of I_C's
+own shape removes that without slope. A PTAT share lowers the spread over mismatch at tt but not
+at the outer corners, where the divider's level error dominates. We took f = 0. An earlier round
+(circuit before the amplifier's cascodes) gave the same order, and a share of about 0.015 (a 3 um
+copy of the core current into TOP) was worse than f = 0 at every outer corner.
+
+Spread of each error shape
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Mismatch switched on in one cell at a time, 8 seeds (2001 to 2008) at tt, f = 0, circuit of commit
+22c4cc5. The level is VREF at code 16.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Level sigma
+     - Range A after trim, mean / worst
+     - Shape
+   * - licurve_mirror
+     - 4.29 mV
+     - 14.0 / 28.6 ppm/C
+     - I_C and its 1/T share (turnaround), PTAT (core units)
+   * - licurve_amp
+     - 1.00 mV
+     - 4.9 / 18.5 ppm/C
+     - flat
+   * - licurve_inpair
+     - 0.94 mV
+     - 0.3 / 0.3 ppm/C
+     - flat
+   * - licurve_rmatch
+     - 0.81 mV
+     - 2.5 / 12.6 ppm/C
+     - PTAT (R1)
+   * - licurve_trim
+     - 0.56 mV
+     - 1.2 / 2.5 ppm/C
+     - I_C (steps), PTAT (base)
+   * - licurve_pnp
+     - 0.28 mV
+     - 5.2 / 10.8 ppm/C
+     - PTAT, with a slope of its own
+   * - licurve_curv
+     - 0.28 mV
+     - 0.4 / 0.7 ppm/C
+     - I_C
+
+With f = 0 the knob grows as T^2.0 (I_C as T^1.9 and the unit's TC), so a PTAT error leaves
+3.3 uV/K of slope per mV and a flat error 6.7 uV/K per mV. The turnaround's ratio error in weak
+inversion scales as 1/T and is the largest share. Its units are 45 um2 because l=3 holds the
+exponent at the locked corners; at 160 um2 (20/8 um) its level sigma was 1.5 mV.
+
+Trim resolution with a steep knob
+---------------------------------
+
+Each code moves the trimmed slope by the step times 2.0/T: 19 to 25 uV/K per code at the locked
+corners, so the code nearest 1.200 V leaves up to half of that. The slope at exactly 1.200 V,
+interpolated between the two codes around it, is the design's own error (scratch decks, circuit of
+commit 22c4cc5):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Slope at 1.200 V, 1.71 / 1.89 V
+     - Slope change per code
+   * - tt
+     - +0.9 / -1.0 uV/K
+     - 21.6 uV/K
+   * - slow_cold
+     - -17.3 / -19.4 uV/K
+     - 19.1 uV/K
+   * - fast_hot
+     - +20.4 / +19.1 uV/K
+     - 25.3 uV/K
+   * - ss, low R
+     - +10.6 / +9.1 uV/K
+     - 27.9 uV/K
+   * - ff, high R
+     - -11.9 / -13.7 uV/K
+     - 17.4 uV/K
+
+Runs with one spread at a time (scratch decks, the circuit of commit ae9a19d) show where the outer
+corners' slope comes from: tt transistors with
+high resistance -18.3 uV/K, with low resistance +13.4 uV/K, ss with nominal resistance -0.7 uV/K,
+ff +4.8 uV/K. The resistor corner moves the divider's overdrive and so its exponent (-0.058 and
++0.044 there), and the transistor corner's own exponent shift is cancelled by R2's width offset
+(the 0.35 um unit moves 3% with the poly CD of the transistor corner). At fast_hot the design's
++20 uV/K and half a code of +12 uV/K give the 24.7 ppm/C of the f table.
+
+Attempts on the trimmed slope at fast_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+1. Wide, long divider units at the largest overdrive the 125 C headroom allows, f = 0 (commit
+   6fd9470 and the scans above). Range A after trim: 12 to 25 ppm/C at slow_cold, 17 to 19 ppm/C at
+   fast_hot, with the first amplifier's drift still in.
+2. The level-shifted diode to raise the overdrive to the pull-up's limit, the turnaround moved
+   mid-bin, the amplifier's drift removed (commits e349cde to 22c4cc5). The exponent now holds
+   within 0.022 at the locked corners, but the resistor corner's own shift (-0.058, +0.044) remains
+   and fast_hot reads 24.7 and 26.7 ppm/C.
+3. A PTAT share pulled out of TOP (f < 0), so that the knob grows faster than I_C and removes the
+   slope that follows the divider's level. A 0.15 uA sink turned slow_cold and fast_hot to +30 and
+   -20 uV/K and the crossed corners to -77 and +123 uV/K, because the sink's nfet mirror follows the
+   transistor corner while I_C follows the resistor corner. Dropped.
+
+A knob share f > 0 (the f table) and a small one (0.015) were worse at every outer corner. What is
+left is a divider whose exponent does not follow the resistor corner at the overdrive that 1.71 V
+allows, or a finer code at the middle of the ladder; neither is built, so the row stays on the
+pending list with 24.7 ppm/C.
+
+Attempts on the trimmed slope over mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+1. Turnaround units from 10/4 to 20/8 um and R1 in two parallel strings of four times the area:
+   the mirror's level sigma fell from 3.4 to 1.5 mV, but the turnaround's exponent shift grew and
+   the 20-seed run at tt still read 47.7 ppm/C worst (circuit of commit 6fd9470).
+2. Cascodes on the amplifier's input pair and a larger tail: the amplifier's flat share fell, and
+   the input pair now leaves almost no slope (table above).
+3. f = 2/5 and f = 1 (f table): the worst at tt fell to 23.7 and 28.0 ppm/C, but slow_cold and
+   fast_hot stayed at 50 to 58 ppm/C, and the corners failed.
+
+Both mismatch rows stay on the pending list with 44.1 to 58.3 ppm/C.
+
+Trim step
+---------
+
+With f = 0 the step is R_u I_C and follows the divider's level. The curvature condition fixes
+I_C (R_B + R_k), so the step grows only slowly with the units per step: 27 units give 3.01 mV at
+slow_cold, which holds the up-span at 45.2 mV, and 3.91 mV at fast_hot. With the corners crossed the
+step is 2.81 to 4.23 mV, outside the 3.1 to 4.2 mV budget (pending).
+
+Supply rejection
+----------------
+
+Supply rejection at ff, 125 C and 1.71 V was 33.6 dB once the turnaround moved to l=3, with din
+moving 41 mV per volt of supply. Scratch .ac runs split the paths: the uncascoded pull-up into din,
+the uncascoded I_C source into TOP (TOP leaves no room for a cascode on the die that needs code 0
+at 125 C), and the degenerated side's drain. Fix: the pull-up at l=6, the I_C source at l=12 and
+the native cascode on the degenerated side, which gave 40.5 dB there and 43.7 to 44.4 dB at the
+locked corners (psrr bench). The 50 dB design target is not reached.
+
+Output noise
+------------
+
+The noise bench read 454 nV/rtHz at fast_hot with the amplifier's bias at one core unit (3.6 uA of
+tail). The input pair led
+(about 220 nV/rtHz each at VREF, much of it thermal at 10 kHz), then the core and output mirror
+units (170), the turnaround (90), the amplifier load (80 each), the I_C source (70) and the divider
+diode (70). A 400/4 um pair instead of 300/3 um gave only 442 nV/rtHz and cost 6 degrees of phase
+margin at slow_cold. Fix: the bias at one and a half units (5.4 uA of tail, tail units 18/1.2 um), which
+gave 421 nV/rtHz at fast_hot with the tail 61 mV beyond saturation and 53.6 degrees of phase
+margin at slow_cold.
+
+Amplifier offset drift
+----------------------
+
+The second stage's sink follows the divider and the tail follows the core, so the first stage's
+balance moved with temperature. A - B at code 16, Range A (scratch decks):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - -40 to 125 C, before
+     - after
+     - 0 to 70 C, before
+     - after
+   * - tt
+     - 0.299 mV
+     - 0.064 mV
+     - 0.108 mV
+     - 0.022 mV
+   * - ss, low R
+     - 0.623 mV
+     - 0.089 mV
+     - 0.282 mV
+     - 0.039 mV
+   * - ff, high R
+     - 0.033 mV
+     - 0.036 mV
+     - 0.003 mV
+     - 0.010 mV
+
+The pair's own output conductance (0.24 uS) was ten times the 20/20 um load's, so a load cascode
+alone would have removed a tenth. Fix: nfet_01v8_lvt cascodes on the pair's drains, biased by a
+replica (``xd1``) stacked on the tail diode, which holds the pair's drains one VGS above ground.
+The failures on the way:
+
+- A PMOS cascode on the load sat at its saturation knee at 1.71 V and raised its conductance.
+- Cascode gates tied to the load's node did not fit slow_cold's headroom.
+- A 24/4 um tail put a pole near 3 MHz in the path from pg through the tail bias and cost 6 to 8
+  degrees at fast_hot. The tail is 18/1.2 um.
+- The tail at l=1 fell in a bin with negative eta0 at ss (l=1.2).
+- With the sink current 40% higher the phase margin fell to 41 degrees, because the zero of the
+  nulling resistor moves with the sink's transconductance. Fix: the second-stage device down to
+  7.5/3 um and Rz to 46 kOhm.
+- A 38/3 um second-stage device held pg at 0.77 V against the start-up kick at slow_cold (7.5/3).
+- Removing the drift moved the zero-TC point, and the core was centred again.
+
+Centring
+--------
+
+The core is centred at tt, Range A, code 16 on zero slope and zero quadratic term at 35 C with VREF
+at 1.200 V, solved with R2, the base and the I_C source's width (scratch Newton on the whole
+circuit). R2 is 41 long units and a 31 um tail, the base 136 units and a 1.072 um tail, 27 units a
+step, the I_C source 44.16/12 um. The tail units of R2 and the base are shorter units of the same
+width, so the level is continuous. ``python3 -m licurve.sizing`` solves R2 at 40.8 units, R_D at
+214 units and the base at 136.5 units from the divider's law, beside the built 41.6, 215 and 136.8.
+
+First circuit
+-------------
+
+The entries below were met while sizing the first circuit.
 
 Loop unstable with the sink copied from the gate line
------------------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The first amplifier biased its second-stage sink from the gate line and had a 0.8 pF Miller
 capacitor. The loop bench gave a phase margin of -77 degrees. A sink copied from pg closes a positive
@@ -31,14 +542,14 @@ MIM units, and a 38 kOhm res_high_po puts the zero on the gate-line pole. The ma
 78 degrees over the three corners and both ranges, least at fast_hot.
 
 Start-up pull-up in a bin with negative pclm
---------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The weak pull-up of the start-up kick was a pfet_01v8 of w=0.42 l=20. At ss and -40 C that size
 falls in a model bin whose pclm comes out negative, and ngspice stops on the model check. The device
 is now w=0.55, which lies in a sound bin at every corner.
 
 Start-up oscillating with a kick on the turnaround
---------------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 To start the divider sooner, a kick device pulled the turnaround node ``tn`` low. At tt the
 start-up bench then never settled: the kick toggled, the divider diode went to 1.7 V and VREF swung
@@ -47,7 +558,7 @@ and the amplifier took turns. Weaker versions (l=8, l=20) settled but were slowe
 slow_cold. The device was removed.
 
 Start-up slow at slow_cold
---------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With the kick on the gate line alone, the start-up bench gave 19.8 to 21.8 us at slow_cold against
 the specification's 20 us. Two things were slow. The divider took about 15 us to start, because its
@@ -61,14 +572,14 @@ kick instead of after it. Start-up was then 1.6 to 6.1 us over the corners and r
 10.3 us with the cascodes added since.
 
 Start-up pull-up gated from TOP
--------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Gating the kick's pull-up from TOP, so that it weakens as the part comes up, left the core at tt in
 the state where R2 alone conducts: A at 0.36 V, the pnps off, VREF at 0.77 V and the kick half on.
 The start-up bench failed on its end-state check, as it should. The pull-up gate went back to VSS.
 
 Kick not released at -40 C and 1.89 V
--------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With the kick sensing the core at 1:1, the Range B sweep of the trim bench at tt and 1.89 V rose by
 10 mV below -10 C (50 ppm/C). The kick was still partly on at the cold end, and the gate line load
@@ -78,7 +589,7 @@ current grows with the supply and at cold while the core current falls. Fix: the
 (scratch deck, code 16).
 
 Trim sweep falling into another solution
-----------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 In one sample of the mismatch run the Range B sweep read 0.846 V at -27 C and 1.196 V at the points
 beside it. The step needed gmin stepping and came back in another solution of the core. The trim
@@ -86,7 +597,7 @@ search now writes a - b beside VREF at every point and fails a sweep that leaves
 such a point stops the run instead of setting the box TC.
 
 Supply rejection of 34 dB
--------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The first output branch had no cascode (TOP left too little headroom, by the first estimate), and
 neither had the turnaround's feedback into the divider diode. The psrr bench gave 34 dB at tt and
@@ -101,7 +612,7 @@ saturation voltage. The psrr bench now gives 48.1 dB at tt, 47.5 dB at slow_cold
 fast_hot.
 
 Output cascode in triode at 125 C and 1.71 V
---------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The headroom bench (ff, 125 C, 1.71 V, code 0) found the output cascode 124 mV inside its
 saturation voltage while the output units had 245 mV to spare. One cascode bias serves every
@@ -116,7 +627,7 @@ the cascode, 165 mV on the units and 9.7 mV on the tail. The turnaround then los
 to 41 ppm/C. A cascode on the diode side (``xct``) puts the diode at the VSD of its copies.
 
 Zero-TC point moved by the cascodes
------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Each cascode change moved I_C and so the zero-TC output. After the first cascodes VREF at code 16
 was 1.189 V with a flat Range A (11 mV low), and after the diode cascode the flat point was near
@@ -127,7 +638,7 @@ at tt (untrimmed, 0 to 70 C) and chose the pair whose slope is zero once the tri
 script and the circuit still disagree on R2 (see the pending list).
 
 Trimmed slope at slow_cold and at the crossed corners
------------------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The trim bench misses Range A at slow_cold (29.8 ppm/C at 1.71 V, 33.5 ppm/C at 1.89 V) and both
 ranges at ss with low resistance and ff with high resistance (78 to 171 ppm/C). Scratch runs at

@@ -2,26 +2,27 @@
 
 Licurve is a curvature-corrected 1.200 V bandgap reference on SKY130 for the laser-driver bias DAC
 and receiver ADC of an optical-link transceiver. A Banba core of pnp_05v5 devices at 2:16 sets a
-PTAT current with a small CTAT share. A MOS current divider turns a copy of the core current into a
-correction current I_C whose temperature shape comes from carrier mobility, and a cascoded
-turnaround adds I_C to the output branch. The sum flows through a 32-tap res_high_po ladder into a
-diode-connected pnp, so VREF is VBE3 plus a polynomial in T whose quadratic term cancels that of
-VBE. A RANGE pin switches one section of the divider: Range A is flattest from 0 to 70 C, Range B
-from -40 to 125 C. A 5-bit trim picks the ladder tap at 27 C in Range A, and Range B keeps that
-code.
+PTAT current with a small CTAT share. A self-biased divider of wide, long nfet_01v8 units sets a
+correction current I_C whose temperature shape comes from carrier mobility, and a turnaround
+sources I_C into TOP. The output branch's a * I_core enters the ladder at its base R_B and I_C at
+TOP, so the 32-tap string carries I_C alone and the trim scales the correction (knob share f = 0).
+VREF is VBE3 plus a polynomial in T whose quadratic term cancels that of VBE. A RANGE pin switches
+one section of the divider: Range A is flattest from 0 to 70 C, Range B from -40 to 125 C. A 5-bit
+trim picks the tap at 27 C in Range A, and Range B keeps that code.
 
-This is the first circuit, as schematics. The layouts, the Verilog-A model and the planted faults
-are not built yet; `signoff/pending` lists them with every figure not yet met.
+The circuit is schematics. The layouts, the Verilog-A model and the planted faults are not built
+yet; `signoff/pending` lists them with every figure not yet met.
 
 ## Block diagram
 
-    VDD ──┬───────────────────────┬────────────────────┬──────────────────┐
-       [ cascoded PMOS mirrors on the gate line pg ]   [ cascoded turnaround tn ]
-          │A          │B          │ a*I_core              ▲ I_C            │
-      Q1 ║R2A    R1 ║R2B         ├────────── TOP ◄───────┤                │
-          │      Q2 x8           [ladder R_T, 32 taps] ── VREF (tap mux, TRIM[4:0])
-    A, B ─► [inpair] ─► [amp] ─► pg ◄── [startup]      │   [curv: divider, R_D, RANGE]
-                                                  Q3 (diode pnp) ── VSS
+    VDD ──┬────────────────┬──────────────────────┬──────────────────┐
+       [ cascoded PMOS mirrors on the gate line pg ]   [ turnaround tn ]     │
+          │A        │B        │ a*I_core                ▲ I_C into TOP       │
+      Q1 ║R2A   R1 ║R2B       │                  TOP ◄──┤                    │
+          │     Q2 x8         │            [tap string] ── VREF (tap mux, TRIM[4:0])
+    A, B ─► [inpair] ─► [amp] ─► pg        base ◄─┘  [curv: divider, R_D, RANGE]
+                              [startup: core kick, divider kick]
+                                     [R_B] ── Q3 (diode pnp) ── VSS
 
 ## Ports
 
@@ -43,13 +44,13 @@ One subcircuit per file in `blocks/`, each device with the reason for its size b
 |---|---|
 | licurve | top cell, ports as above, and the estimated wire loads until layout |
 | licurve_pnp | Q1 (2 units), Q2 (16 units) and Q3 (2 units) |
-| licurve_rmatch | R1 (24 short units), R2A and R2B (72 long units each), R_D (116 short units) |
+| licurve_rmatch | R1 (two strings of 48 short units), R2A and R2B (41 long units and a 31 um tail each), R_D (215 short units) |
 | licurve_inpair | nfet_01v8 input pair, 300/3 um each |
-| licurve_amp | tail, lvt load, second stage, 16 pF Miller capacitor with a 38 kOhm zero resistor |
-| licurve_mirror | core, output and bias mirrors with their cascodes, turnaround and cascode bias |
-| licurve_curv | mobility divider with R_D, its output cascode and the RANGE section |
-| licurve_trim | 145-unit ladder, 5-level pfet_01v8_lvt tap mux and bit buffers |
-| licurve_startup | start-up that pulls the gate line down and boosts the amplifier tail until the core runs |
+| licurve_amp | tail and replica bias, input cascodes, lvt load, second stage, 16 pF Miller capacitor with a 46 kOhm zero resistor |
+| licurve_mirror | core and output mirrors with their cascodes, bias copies, cascode biases, turnaround with its feedback, pull-up and I_C source |
+| licurve_curv | divider of 2/19 um units with a level-shifted diode, its native cascode, 2 pF on din and the RANGE section |
+| licurve_trim | base R_B of 136 units and a 1.072 um tail, tap string of 31 steps of 27 units, 5-level pfet_01v8_lvt tap mux and bit buffers |
+| licurve_startup | core kick on the gate line with a tail boost, and the divider's kick, which opens once the divider runs |
 
 ## Results
 
