@@ -6,10 +6,12 @@ resistance. Before the corners count as closed, every testbench is run once, wit
 the crossings that the specification's ranges allow. These are slow and cold, fast and hot at the
 low supply, and each transistor corner against the opposite resistor corner.
 
-This note was written by ``make crossings`` on commit ``2ae3b1a``, from a clean tree. Each run is
-one ``signoff sim`` on one core, two runs went at a time, and the whole set took 9.0 minutes. A run
-fails when it prints no figure line, an unreadable one, or a line without a figure that a row names,
-and a bench that no configuration with the case lists fails without being run.
+This note was written by ``make crossings`` on commit ``2bf3776``, from a tree with uncommitted
+changes in ``README.md``, ``licurve/crossings.py``, ``licurve/sizing.py``, ``licurve/spice.py``,
+``tests/test_sizing.py``. Each run is one ``signoff sim`` on one core, two runs went at a time, and
+the whole set took 15.9 minutes. A run fails when it prints no figure line, an unreadable one, or a
+line without a figure that a row names, and a bench that no configuration with the case lists fails
+without being run.
 
 .. list-table::
    :header-rows: 1
@@ -22,24 +24,24 @@ and a bench that no configuration with the case lists fails without being run.
      - Not run
    * - slow_cold
      - 13
-     - 12
-     - 1
-     - 1
+     - 13
+     - 0
+     - 0
    * - fast_hot_low_supply
      - 13
-     - 4
-     - 9
-     - 8
+     - 13
+     - 0
+     - 0
    * - ss_low_res
      - 13
-     - 4
-     - 9
-     - 8
+     - 13
+     - 0
+     - 0
    * - ff_high_res
      - 13
-     - 4
-     - 9
-     - 8
+     - 13
+     - 0
+     - 0
 
 Limits are the rows of the configurations. A row applies at a case when it names no corners or names
 that case, and a row judged at both ends of the supply range is applied at the case's own supply,
@@ -65,62 +67,72 @@ The case has ss transistors, high resistance and capacitance, 1.71 V and -40 C. 
      - Verdict
    * - dc
      - ``vref_v``
-     - 1.1898
+     - 1.1967
      - licurve.vref_corners: 1.17 to 1.23 V
      - met
    * - dc
      - ``idd_ua``
-     - 30.28
+     - 32.014
      -
      -
    * - dc
      - ``kick_na``
-     - 9.3215e-13
-     -
-     -
+     - 1.7746e-13
+     - licurve.divider_kick: at most 1 nA
+     - met
    * - trim
      - ``vref_v``
-     - 1.2
+     - 1.1997
      - licurve.trimmed_vref: 1.197 to 1.203 V
      - met
    * - trim
      - ``code``
-     - 24
+     - 18
      -
      -
    * - trim
      - ``span_down_mv``
-     - 37.801
+     - 48.206
      - licurve.trim_span_down: at least 45 mV
-     - missed
+     - met
    * - trim
      - ``span_up_mv``
-     - 35.437
+     - 45.19
      - licurve.trim_span_up: at least 45 mV
-     - missed
+     - met
    * - trim
      - ``tc_a_ppm``
-     - 40.065
+     - 15.898
+     - licurve.tc_range_a_mismatch: at most 20 ppm/C
+     - met
+   * - trim
+     - ``tc_a_ppm``
+     - 15.898
      - licurve.tc_range_a: at most 20 ppm/C
-     - missed
+     - met
    * - trim
      - ``tc_b_ppm``
-     - 45.12
+     - 15.685
+     - licurve.tc_range_b_mismatch: at most 40 ppm/C
+     - met
+   * - trim
+     - ``tc_b_ppm``
+     - 15.685
      - licurve.tc_range_b: at most 40 ppm/C
-     - missed
+     - met
    * - trim
      - ``range_step_mv``
-     - -2.2782
+     - -1.0451
      -
      -
    * - noise
      - ``vn_10k_nv``
-     - 365.25
+     - 347.99
      - licurve.noise: at most 450 nV/rtHz
      - met
    * - psrr
      - ``vref_db``
-     - -43.774
+     - -43.388
      -
      -
    * - psrr
@@ -130,100 +142,144 @@ The case has ss transistors, high resistance and capacitance, 1.71 V and -40 C. 
      -
    * - psrr
      - ``psrr_10k_db``
-     - 43.774
+     - 43.388
      - licurve.psrr: at least 40 dB
      - met
    * - loop, range_b=0
      - ``t0_db``
-     - 87.209
+     - 103.72
      -
      -
    * - loop, range_b=0
      - ``f_unity_khz``
-     - 282.11
+     - 342.9
      -
      -
    * - loop, range_b=0
      - ``pm_deg``
-     - 50.619
+     - 54.584
      - licurve.stability: at least 50 deg
      - met
    * - loop, range_b=1
      - ``t0_db``
-     - 87.207
+     - 103.72
      -
      -
    * - loop, range_b=1
      - ``f_unity_khz``
-     - 279.08
+     - 339.09
      -
      -
    * - loop, range_b=1
      - ``pm_deg``
-     - 48.95
+     - 53.545
      - licurve.stability: at least 50 deg
-     - missed
+     - met
    * - startup, range_b=0
      - ``settle_us``
-     - 47.529
+     - 12.968
      - licurve.startup: at most 20 us
-     - missed
+     - met
    * - startup, range_b=1
      - ``settle_us``
-     - 40.471
+     - 12.377
      - licurve.startup: at most 20 us
-     - missed
+     - met
    * - supply
      - ``idd_avg``
-     - -3.5712e-05
+     - -3.2014e-05
      -
      -
    * - supply
      - ``idd_ua``
-     - 35.712
+     - 32.014
      -
      -
    * - divider
      - ``ratio_27c``
-     - 0.062688
+     - 0.046844
      -
      -
    * - divider
      - ``exponent``
-     - 0.66357
+     - 0.93686
      -
      -
    * - divloop, range_b=0
      - ``dc_db``
-     - -3.6174
+     - -3.4915
      -
      -
    * - divloop, range_b=0
      - ``peak_db``
-     - -3.6174
-     -
-     -
+     - -3.4915
+     - licurve.divider_loop: at most -3 dB
+     - met
    * - divloop, range_b=1
      - ``dc_db``
-     - -3.5804
+     - -3.4719
      -
      -
    * - divloop, range_b=1
      - ``peak_db``
-     - -3.5804
+     - -3.4719
+     - licurve.divider_loop: at most -3 dB
+     - met
+   * - headroom
+     - ``top_v``
+     - 1.2685
      -
      -
    * - headroom
+     - ``out_unit_mv``
+     - 93.432
      -
-     - not run
      -
-     - failed
-
-- trim printed every figure and exited with status 1.
-- loop, range_b=1 printed every figure and exited with status 1.
-- startup, range_b=0 printed every figure and exited with status 1.
-- startup, range_b=1 printed every figure and exited with status 1.
-- headroom failed. It was not run, because no configuration that has slow_cold lists headroom.
+   * - headroom
+     - ``base_cascode_mv``
+     - 293.54
+     -
+     -
+   * - headroom
+     - ``ic_source_mv``
+     - 395.04
+     -
+     -
+   * - headroom
+     - ``turnaround_mv``
+     - 614.08
+     -
+     -
+   * - headroom
+     - ``feedback_mv``
+     - 177.36
+     -
+     -
+   * - headroom
+     - ``feedback_cascode_mv``
+     - 611.72
+     -
+     -
+   * - headroom
+     - ``pullup_mv``
+     - 759.27
+     -
+     -
+   * - headroom
+     - ``degenerated_mv``
+     - 413.29
+     -
+     -
+   * - headroom
+     - ``divider_cascode_mv``
+     - 334.12
+     -
+     -
+   * - headroom
+     - ``tail_mv``
+     - 199.93
+     -
+     -
 
 fast_hot_low_supply
 -------------------
@@ -241,175 +297,227 @@ The case has ff transistors, low resistance and capacitance, 1.71 V and 125 C. I
      - Limit
      - Verdict
    * - dc
+     - ``vref_v``
+     - 1.2205
+     - licurve.vref_corners: 1.17 to 1.23 V
+     - met
+   * - dc
+     - ``idd_ua``
+     - 78.114
      -
-     - not run
      -
-     - failed
+   * - dc
+     - ``kick_na``
+     - 0.00029556
+     - licurve.divider_kick: at most 1 nA
+     - met
    * - trim
      - ``vref_v``
-     - 1.1997
+     - 1.2013
      -
      -
    * - trim
      - ``code``
-     - 17
+     - 14
      -
      -
    * - trim
      - ``span_down_mv``
-     - 49.206
+     - 62.015
      - licurve.trim_span_down: at least 45 mV
      - met
    * - trim
      - ``span_up_mv``
-     - 46.129
+     - 58.137
      - licurve.trim_span_up: at least 45 mV
      - met
    * - trim
      - ``tc_a_ppm``
-     - 1.2809
+     - 24.81
      - licurve.tc_range_a: at most 20 ppm/C
-     - met
+     - missed
    * - trim
      - ``tc_b_ppm``
-     - 7.3317
+     - 32.958
      - licurve.tc_range_b: at most 40 ppm/C
      - met
    * - trim
      - ``range_step_mv``
-     - -2.3474
+     - -1.0935
      -
      -
    * - noise
-     -
-     - not run
-     -
-     - failed
+     - ``vn_10k_nv``
+     - 420.35
+     - licurve.noise: at most 450 nV/rtHz
+     - met
    * - psrr
+     - ``vref_db``
+     - -40.005
      -
-     - not run
      -
-     - failed
+   * - psrr
+     - ``input_db``
+     - 0
+     -
+     -
+   * - psrr
+     - ``psrr_10k_db``
+     - 40.005
+     - licurve.psrr: at least 40 dB
+     - met
+   * - psrr
+     - ``psrr_10k_db``
+     - 40.005
+     - crossed.psrr_hot_low_supply: at least 40 dB
+     - met
    * - loop, range_b=0
+     - ``t0_db``
+     - 94.57
      -
-     - not run
      -
-     - failed
+   * - loop, range_b=0
+     - ``f_unity_khz``
+     - 800.59
+     -
+     -
+   * - loop, range_b=0
+     - ``pm_deg``
+     - 78.6
+     - licurve.stability: at least 50 deg
+     - met
    * - loop, range_b=1
+     - ``t0_db``
+     - 94.429
      -
-     - not run
      -
-     - failed
+   * - loop, range_b=1
+     - ``f_unity_khz``
+     - 785.23
+     -
+     -
+   * - loop, range_b=1
+     - ``pm_deg``
+     - 78.652
+     - licurve.stability: at least 50 deg
+     - met
    * - startup, range_b=0
-     -
-     - not run
-     -
-     - failed
+     - ``settle_us``
+     - 7.7901
+     - licurve.startup: at most 20 us
+     - met
    * - startup, range_b=1
-     -
-     - not run
-     -
-     - failed
+     - ``settle_us``
+     - 5.8695
+     - licurve.startup: at most 20 us
+     - met
    * - supply
+     - ``idd_avg``
+     - -7.8114e-05
      -
-     - not run
      -
-     - failed
+   * - supply
+     - ``idd_ua``
+     - 78.114
+     -
+     -
    * - divider
      - ``ratio_27c``
-     - 0.081629
+     - 0.060386
      -
      -
    * - divider
      - ``exponent``
-     - 0.73988
+     - 0.98049
      -
      -
    * - divloop, range_b=0
      - ``dc_db``
-     - -3.2167
+     - -3.2794
      -
      -
    * - divloop, range_b=0
      - ``peak_db``
-     - -3.2167
-     -
-     -
+     - -3.2794
+     - licurve.divider_loop: at most -3 dB
+     - met
+   * - divloop, range_b=0
+     - ``peak_db``
+     - -3.2794
+     - crossed.divider_loop_crossed: at most -3 dB
+     - met
    * - divloop, range_b=1
      - ``dc_db``
-     - -3.1857
+     - -3.2669
      -
      -
    * - divloop, range_b=1
      - ``peak_db``
-     - -3.1857
-     -
-     -
+     - -3.2669
+     - licurve.divider_loop: at most -3 dB
+     - met
+   * - divloop, range_b=1
+     - ``peak_db``
+     - -3.2669
+     - crossed.divider_loop_crossed: at most -3 dB
+     - met
    * - headroom
      - ``top_v``
-     - 1.3458
+     - 1.3951
      -
      -
    * - headroom
      - ``out_unit_mv``
-     - 172.06
-     - crossed.output_unit_margin: at least 0 mV
+     - 172.49
+     - crossed.output_unit_margin: at least 50 mV
      - met
    * - headroom
      - ``base_cascode_mv``
-     - 132.52
-     -
-     -
-   * - headroom
-     - ``ic_source_mv``
-     - 182.89
-     -
-     -
-   * - headroom
-     - ``turnaround_mv``
-     - 194.8
-     -
-     -
-   * - headroom
-     - ``feedback_mv``
-     - 177.82
-     -
-     -
-   * - headroom
-     - ``feedback_cascode_mv``
-     - 185.28
-     -
-     -
-   * - headroom
-     - ``pullup_mv``
-     - 145.82
-     -
-     -
-   * - headroom
-     - ``degenerated_mv``
-     - 519.45
-     -
-     -
-   * - headroom
-     - ``tail_mv``
-     - 9.4036
-     - crossed.tail_margin: at least 0 mV
+     - 135.68
+     - crossed.base_cascode_margin: at least 50 mV
      - met
    * - headroom
-     - ``out_cascode_mv``
-     - missing
-     - crossed.output_cascode_margin: at least 0 mV
-     - failed
+     - ``ic_source_mv``
+     - 180.85
+     - crossed.ic_source_margin: at least 50 mV
+     - met
+   * - headroom
+     - ``turnaround_mv``
+     - 156.46
+     - crossed.turnaround_margin: at least 100 mV
+     - met
+   * - headroom
+     - ``feedback_mv``
+     - 209.36
+     - crossed.feedback_margin: at least 100 mV
+     - met
+   * - headroom
+     - ``feedback_cascode_mv``
+     - 119.25
+     - crossed.feedback_cascode_margin: at least 100 mV
+     - met
+   * - headroom
+     - ``pullup_mv``
+     - 158.96
+     - crossed.pullup_margin: at least 100 mV
+     - met
+   * - headroom
+     - ``degenerated_mv``
+     - 200.8
+     - crossed.degenerated_margin: at least 100 mV
+     - met
+   * - headroom
+     - ``divider_cascode_mv``
+     - 258.99
+     - crossed.divider_cascode_margin: at least 100 mV
+     - met
+   * - headroom
+     - ``tail_mv``
+     - 61.05
+     - crossed.tail_margin: at least 50 mV
+     - met
 
-- dc failed. It was not run, because no configuration that has fast_hot_low_supply lists dc.
-- noise failed. It was not run, because no configuration that has fast_hot_low_supply lists noise.
-- psrr failed. It was not run, because no configuration that has fast_hot_low_supply lists psrr.
-- loop, range_b=0 failed. It was not run, because no configuration that has fast_hot_low_supply lists loop.
-- loop, range_b=1 failed. It was not run, because no configuration that has fast_hot_low_supply lists loop.
-- startup, range_b=0 failed. It was not run, because no configuration that has fast_hot_low_supply lists startup.
-- startup, range_b=1 failed. It was not run, because no configuration that has fast_hot_low_supply lists startup.
-- supply failed. It was not run, because no configuration that has fast_hot_low_supply lists supply.
-- headroom failed: ``out_cascode_mv not printed``
+- trim printed every figure and exited with status 1.
 
 ss_low_res
 ----------
@@ -427,185 +535,230 @@ The case has ss transistors, low resistance and capacitance, 1.8 V and 27 C. Its
      - Limit
      - Verdict
    * - dc
+     - ``vref_v``
+     - 1.2188
+     - licurve.vref_corners: 1.17 to 1.23 V
+     - met
+   * - dc
+     - ``idd_ua``
+     - 58.734
      -
-     - not run
      -
-     - failed
+   * - dc
+     - ``kick_na``
+     - 8.8322e-09
+     - licurve.divider_kick: at most 1 nA
+     - met
    * - trim
      - ``vref_v``
-     - 1.2008
+     - 1.2019
      -
      -
    * - trim
      - ``code``
-     - 15
+     - 12
      -
      -
    * - trim
      - ``span_down_mv``
-     - 52.095
+     - 67.451
      - licurve.trim_span_down: at least 45 mV
      - met
    * - trim
      - ``span_up_mv``
-     - 48.837
+     - 63.233
      - licurve.trim_span_up: at least 45 mV
      - met
    * - trim
      - ``tc_a_ppm``
-     - 1.0744
+     - 19.307
      - licurve.tc_range_a: at most 20 ppm/C
      - met
    * - trim
      - ``tc_a_ppm``
-     - 1.0744
+     - 19.307
      - crossed.tc_range_a_crossed: at most 20 ppm/C
      - met
    * - trim
      - ``tc_b_ppm``
-     - 7.6494
+     - 19.177
      - licurve.tc_range_b: at most 40 ppm/C
      - met
    * - trim
      - ``tc_b_ppm``
-     - 7.6494
+     - 19.177
      - crossed.tc_range_b_crossed: at most 40 ppm/C
      - met
    * - trim
      - ``range_step_mv``
-     - -2.3406
+     - -1.0999
      -
      -
    * - noise
-     -
-     - not run
-     -
-     - failed
+     - ``vn_10k_nv``
+     - 353.21
+     - licurve.noise: at most 450 nV/rtHz
+     - met
    * - psrr
+     - ``vref_db``
+     - -44.309
      -
-     - not run
      -
-     - failed
+   * - psrr
+     - ``input_db``
+     - 0
+     -
+     -
+   * - psrr
+     - ``psrr_10k_db``
+     - 44.309
+     - licurve.psrr: at least 40 dB
+     - met
    * - loop, range_b=0
+     - ``t0_db``
+     - 104
      -
-     - not run
      -
-     - failed
+   * - loop, range_b=0
+     - ``f_unity_khz``
+     - 624.28
+     -
+     -
+   * - loop, range_b=0
+     - ``pm_deg``
+     - 68.273
+     - licurve.stability: at least 50 deg
+     - met
    * - loop, range_b=1
+     - ``t0_db``
+     - 104.01
      -
-     - not run
      -
-     - failed
+   * - loop, range_b=1
+     - ``f_unity_khz``
+     - 614.49
+     -
+     -
+   * - loop, range_b=1
+     - ``pm_deg``
+     - 67.789
+     - licurve.stability: at least 50 deg
+     - met
    * - startup, range_b=0
-     -
-     - not run
-     -
-     - failed
+     - ``settle_us``
+     - 8.4287
+     - licurve.startup: at most 20 us
+     - met
    * - startup, range_b=1
-     -
-     - not run
-     -
-     - failed
+     - ``settle_us``
+     - 7.2316
+     - licurve.startup: at most 20 us
+     - met
    * - supply
+     - ``idd_avg``
+     - -5.8734e-05
      -
-     - not run
      -
-     - failed
+   * - supply
+     - ``idd_ua``
+     - 58.734
+     -
+     -
    * - divider
      - ``ratio_27c``
-     - 0.086043
+     - 0.065454
      -
      -
    * - divider
      - ``exponent``
-     - 0.78628
+     - 1.0185
      -
      -
    * - divloop, range_b=0
      - ``dc_db``
-     - -3.3109
+     - -3.2431
      -
      -
    * - divloop, range_b=0
      - ``peak_db``
-     - -3.3109
-     -
-     -
+     - -3.2431
+     - licurve.divider_loop: at most -3 dB
+     - met
+   * - divloop, range_b=0
+     - ``peak_db``
+     - -3.2431
+     - crossed.divider_loop_crossed: at most -3 dB
+     - met
    * - divloop, range_b=1
      - ``dc_db``
-     - -3.2783
+     - -3.2261
      -
      -
    * - divloop, range_b=1
      - ``peak_db``
-     - -3.2783
-     -
-     -
+     - -3.2261
+     - licurve.divider_loop: at most -3 dB
+     - met
+   * - divloop, range_b=1
+     - ``peak_db``
+     - -3.2261
+     - crossed.divider_loop_crossed: at most -3 dB
+     - met
    * - headroom
      - ``top_v``
-     - 1.3097
+     - 1.3383
      -
      -
    * - headroom
      - ``out_unit_mv``
-     - 132.73
+     - 133.11
      -
      -
    * - headroom
      - ``base_cascode_mv``
-     - 300.96
+     - 301.13
      -
      -
    * - headroom
      - ``ic_source_mv``
-     - 378.03
+     - 379.02
      -
      -
    * - headroom
      - ``turnaround_mv``
-     - 541.67
+     - 506.51
      -
      -
    * - headroom
      - ``feedback_mv``
-     - 171.43
+     - 195.46
      -
      -
    * - headroom
      - ``feedback_cascode_mv``
-     - 464.41
+     - 437.68
      -
      -
    * - headroom
      - ``pullup_mv``
-     - 504.76
+     - 543.38
      -
      -
    * - headroom
      - ``degenerated_mv``
-     - 612.16
+     - 311.08
+     -
+     -
+   * - headroom
+     - ``divider_cascode_mv``
+     - 292.43
      -
      -
    * - headroom
      - ``tail_mv``
-     - 96.657
+     - 132.19
      -
      -
-   * - headroom
-     - ``out_cascode_mv``
-     - missing
-     -
-     - failed
-
-- dc failed. It was not run, because no configuration that has ss_low_res lists dc.
-- noise failed. It was not run, because no configuration that has ss_low_res lists noise.
-- psrr failed. It was not run, because no configuration that has ss_low_res lists psrr.
-- loop, range_b=0 failed. It was not run, because no configuration that has ss_low_res lists loop.
-- loop, range_b=1 failed. It was not run, because no configuration that has ss_low_res lists loop.
-- startup, range_b=0 failed. It was not run, because no configuration that has ss_low_res lists startup.
-- startup, range_b=1 failed. It was not run, because no configuration that has ss_low_res lists startup.
-- supply failed. It was not run, because no configuration that has ss_low_res lists supply.
-- headroom failed: ``out_cascode_mv not printed``
 
 ff_high_res
 -----------
@@ -623,183 +776,227 @@ The case has ff transistors, high resistance and capacitance, 1.8 V and 27 C. It
      - Limit
      - Verdict
    * - dc
+     - ``vref_v``
+     - 1.187
+     - licurve.vref_corners: 1.17 to 1.23 V
+     - met
+   * - dc
+     - ``idd_ua``
+     - 40.975
      -
-     - not run
      -
-     - failed
+   * - dc
+     - ``kick_na``
+     - 3.014e-08
+     - licurve.divider_kick: at most 1 nA
+     - met
    * - trim
      - ``vref_v``
-     - 1.1989
+     - 1.2011
      -
      -
    * - trim
      - ``code``
-     - 26
+     - 21
      -
      -
    * - trim
      - ``span_down_mv``
-     - 36.388
+     - 45.137
      - licurve.trim_span_down: at least 45 mV
-     - missed
+     - met
    * - trim
      - ``span_up_mv``
-     - 34.111
+     - 42.312
      - licurve.trim_span_up: at least 45 mV
      - missed
    * - trim
      - ``tc_a_ppm``
-     - 48.464
+     - 4.1885
      - licurve.tc_range_a: at most 20 ppm/C
-     - missed
+     - met
    * - trim
      - ``tc_a_ppm``
-     - 48.464
+     - 4.1885
      - crossed.tc_range_a_crossed: at most 20 ppm/C
-     - missed
+     - met
    * - trim
      - ``tc_b_ppm``
-     - 52.501
+     - 12.275
      - licurve.tc_range_b: at most 40 ppm/C
-     - missed
+     - met
    * - trim
      - ``tc_b_ppm``
-     - 52.501
+     - 12.275
      - crossed.tc_range_b_crossed: at most 40 ppm/C
-     - missed
+     - met
    * - trim
      - ``range_step_mv``
-     - -2.2613
+     - -1.0665
      -
      -
    * - noise
-     -
-     - not run
-     -
-     - failed
+     - ``vn_10k_nv``
+     - 404.33
+     - licurve.noise: at most 450 nV/rtHz
+     - met
    * - psrr
+     - ``vref_db``
+     - -43.548
      -
-     - not run
      -
-     - failed
+   * - psrr
+     - ``input_db``
+     - 0
+     -
+     -
+   * - psrr
+     - ``psrr_10k_db``
+     - 43.548
+     - licurve.psrr: at least 40 dB
+     - met
    * - loop, range_b=0
+     - ``t0_db``
+     - 101.02
      -
-     - not run
      -
-     - failed
+   * - loop, range_b=0
+     - ``f_unity_khz``
+     - 381.78
+     -
+     -
+   * - loop, range_b=0
+     - ``pm_deg``
+     - 68.895
+     - licurve.stability: at least 50 deg
+     - met
    * - loop, range_b=1
+     - ``t0_db``
+     - 100.98
      -
-     - not run
      -
-     - failed
+   * - loop, range_b=1
+     - ``f_unity_khz``
+     - 376.17
+     -
+     -
+   * - loop, range_b=1
+     - ``pm_deg``
+     - 68.144
+     - licurve.stability: at least 50 deg
+     - met
    * - startup, range_b=0
-     -
-     - not run
-     -
-     - failed
+     - ``settle_us``
+     - 9.6208
+     - licurve.startup: at most 20 us
+     - met
    * - startup, range_b=1
-     -
-     - not run
-     -
-     - failed
+     - ``settle_us``
+     - 8.8749
+     - licurve.startup: at most 20 us
+     - met
    * - supply
+     - ``idd_avg``
+     - -4.0975e-05
      -
-     - not run
      -
-     - failed
+   * - supply
+     - ``idd_ua``
+     - 40.975
+     -
+     -
    * - divider
      - ``ratio_27c``
-     - 0.06058
+     - 0.044011
      -
      -
    * - divider
      - ``exponent``
-     - 0.59523
+     - 0.8832
      -
      -
    * - divloop, range_b=0
      - ``dc_db``
-     - -3.392
+     - -3.3488
      -
      -
    * - divloop, range_b=0
      - ``peak_db``
-     - -3.392
-     -
-     -
+     - -3.3488
+     - licurve.divider_loop: at most -3 dB
+     - met
+   * - divloop, range_b=0
+     - ``peak_db``
+     - -3.3488
+     - crossed.divider_loop_crossed: at most -3 dB
+     - met
    * - divloop, range_b=1
      - ``dc_db``
-     - -3.3588
+     - -3.3314
      -
      -
    * - divloop, range_b=1
      - ``peak_db``
-     - -3.3588
-     -
-     -
+     - -3.3314
+     - licurve.divider_loop: at most -3 dB
+     - met
+   * - divloop, range_b=1
+     - ``peak_db``
+     - -3.3314
+     - crossed.divider_loop_crossed: at most -3 dB
+     - met
    * - headroom
      - ``top_v``
-     - 1.2656
+     - 1.2845
      -
      -
    * - headroom
      - ``out_unit_mv``
-     - 127.15
+     - 127.59
      -
      -
    * - headroom
      - ``base_cascode_mv``
-     - 329.94
+     - 326.94
      -
      -
    * - headroom
      - ``ic_source_mv``
-     - 436.85
+     - 443.74
      -
      -
    * - headroom
      - ``turnaround_mv``
-     - 350.06
+     - 313.16
      -
      -
    * - headroom
      - ``feedback_mv``
-     - 191.63
+     - 210.69
      -
      -
    * - headroom
      - ``feedback_cascode_mv``
-     - 651.02
+     - 620.67
      -
      -
    * - headroom
      - ``pullup_mv``
-     - 744.65
+     - 772.95
      -
      -
    * - headroom
      - ``degenerated_mv``
-     - 977.24
+     - 400.43
+     -
+     -
+   * - headroom
+     - ``divider_cascode_mv``
+     - 574.04
      -
      -
    * - headroom
      - ``tail_mv``
-     - 142.64
+     - 168.74
      -
      -
-   * - headroom
-     - ``out_cascode_mv``
-     - missing
-     -
-     - failed
-
-- dc failed. It was not run, because no configuration that has ff_high_res lists dc.
-- trim printed every figure and exited with status 1.
-- noise failed. It was not run, because no configuration that has ff_high_res lists noise.
-- psrr failed. It was not run, because no configuration that has ff_high_res lists psrr.
-- loop, range_b=0 failed. It was not run, because no configuration that has ff_high_res lists loop.
-- loop, range_b=1 failed. It was not run, because no configuration that has ff_high_res lists loop.
-- startup, range_b=0 failed. It was not run, because no configuration that has ff_high_res lists startup.
-- startup, range_b=1 failed. It was not run, because no configuration that has ff_high_res lists startup.
-- supply failed. It was not run, because no configuration that has ff_high_res lists supply.
-- headroom failed: ``out_cascode_mv not printed``

@@ -10,6 +10,8 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from licurve.spice import finite_number
+
 PROJECT_ROOT = Path(__file__).resolve().parent.parent
 CONFIGS = ("signoff/licurve.toml", "signoff/crossed.toml")
 CASES = ("slow_cold", "fast_hot_low_supply", "ss_low_res", "ff_high_res")
@@ -141,11 +143,9 @@ def parse_figure_line(line, bench, case, at):
             raise CrossingError(body.strip())
         name, text = figure.groups()
         try:
-            value = float(text)
-        except ValueError:
-            raise CrossingError(f"{name} is {text!r}, not a number") from None
-        if not math.isfinite(value):
-            raise CrossingError(f"{name} is {text!r}, not a finite number")
+            value = finite_number(text)
+        except ValueError as error:
+            raise CrossingError(f"{name}: {error}") from None
         if name in (known for known, _, _ in figures):
             raise CrossingError(f"{name} printed twice")
         figures.append((name, text, value))

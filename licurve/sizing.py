@@ -10,6 +10,7 @@ import numpy as np
 from licurve.boxtc import box_tc_ppm
 from licurve.kit import DEFAULT_TABLE, PROJECT_ROOT
 from licurve.resistor import LONG_UNIT, ROOM_K, SHORT_UNIT, ZERO_C_K, ResistorUnit, string_of
+from licurve.spice import finite_number
 from licurve.vbe import (T0_K, fit_power_law, fit_vbe, read_vbe_table, thermal_voltage, zero_tc_from_model,
                          zero_tc_from_table)
 
@@ -80,10 +81,20 @@ class BuiltCircuit:
         return float(self.r_base.ohm(ROOM_K) / self.short_unit.ohm(ROOM_K))
 
 
+def netlist_content(text):
+    # Comments and spacing do not change the circuit, so they do not stale the tables
+    lines = []
+    for line in text.splitlines():
+        line = line.split("$", 1)[0].strip()
+        if line and not line.startswith("*"):
+            lines.append(" ".join(line.split()))
+    return "\n".join(lines)
+
+
 def circuit_digest(blocks=BLOCKS, bench=DIVIDER_BENCH):
     digest = hashlib.sha256()
     for path in sorted(Path(blocks).glob("*.spice")) + [Path(bench)]:
-        digest.update(path.name.encode() + b"\0" + path.read_bytes() + b"\0")
+        digest.update(path.name.encode() + b"\0" + netlist_content(path.read_text()).encode() + b"\0")
     return digest.hexdigest()[:16]
 
 
@@ -244,12 +255,9 @@ def read_table(path, columns, digest=None):
 
 def _finite(text, path, number):
     try:
-        value = float(text)
-    except ValueError:
-        raise ValueError(f"{path}:{number}: {text!r} is not a number") from None
-    if not np.isfinite(value):
-        raise ValueError(f"{path}:{number}: {text!r} is not finite")
-    return value
+        return finite_number(text)
+    except ValueError as error:
+        raise ValueError(f"{path}:{number}: {error}") from None
 
 
 def _units(text, path, number):

@@ -87,11 +87,19 @@ def parse_sweep_file(path, expected_scale, columns=1):
     return [row[1:] for row in rows]
 
 
-def _number(text, path, number):
+def finite_number(text):
+    """Return text as a finite float, or raise ValueError."""
     try:
         value = float(text)
     except ValueError:
-        raise SimulationError(f"{path}:{number}: {text!r} is not a number") from None
+        raise ValueError(f"{text!r} is not a number") from None
     if value != value or value in (float("inf"), float("-inf")):
-        raise SimulationError(f"{path}:{number}: {text!r} is not a finite number")
+        raise ValueError(f"{text!r} is not a finite number")
     return value
+
+
+def _number(text, path, number):
+    try:
+        return finite_number(text)
+    except ValueError as error:
+        raise SimulationError(f"{path}:{number}: {error}") from None

@@ -288,3 +288,19 @@ def test_zero_tc_voltage_matches_the_circuit(sizing):
 
 def test_range_b_step_matches_the_circuit(sizing):
     assert sizing.step_mv == pytest.approx(sizing.figures["range_step_mv"], abs=0.5)
+
+
+# CIRCUIT DIGEST
+def test_digest_ignores_comments_but_not_devices(tmp_path):
+    from licurve.sizing import circuit_digest
+    blocks = tmp_path / "blocks"
+    blocks.mkdir()
+    bench = tmp_path / "divider.sp"
+    bench.write_text("Title\nvx a 0 1\n")
+    cell = blocks / "licurve_x.spice"
+    cell.write_text("* licurve_x\nxm1 d g s b sky130_fd_pr__nfet_01v8 w=2 l=19 $ first reason\n")
+    first = circuit_digest(blocks, bench)
+    cell.write_text("* licurve_x, reworded\nxm1 d g s b  sky130_fd_pr__nfet_01v8 w=2 l=19 $ other reason\n")
+    assert circuit_digest(blocks, bench) == first
+    cell.write_text("* licurve_x\nxm1 d g s b sky130_fd_pr__nfet_01v8 w=2 l=18 $ first reason\n")
+    assert circuit_digest(blocks, bench) != first

@@ -91,14 +91,22 @@ recentring) were the divider diode (460 nV/rtHz, nearly all flicker), each input
 
 ## Tools
 
-The project needs ngspice 45, Python 3.11 with NumPy and pytest, the SKY130 kit under `$PDK_ROOT`,
-and `signoff`, the sign-off command installed on the machine. Its last line is the verdict, and
-only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is on the pending list.
+The project needs ngspice 45, Python 3.11, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the
+sign-off command installed on the machine. `make sim` and `make test` install NumPy and pytest
+from PyPI first. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed
+off. SIGNOFF OPEN means that all that failed is on the pending list.
 
 ## Use
 
-    make sim     # dc bench at tt, prints VREF
-    make test    # what CI runs: the tests, signoff run on each configuration, the pending list
+    make sim     # installs what it imports, then the dc bench at tt, prints VREF
+    make test    # installs what it imports, then what CI runs: the tests, signoff run on each
+                 # configuration and the pending list; RUNTIME on 8 cores
 
-`make long` runs the trim search at every corner without mismatch, the crossed corners, the
-curvature runs and the start-up at slow_cold with codes 0 and 31.
+Longer runs, outside CI:
+
+| Target | Runs |
+|---|---|
+| `make long` | the trim search at every corner without mismatch, the crossed corners, the curvature runs and the start-up at slow_cold with codes 0 and 31 |
+| `make crossings` | every bench once at slow_cold, ff at 125 C and 1.71 V, ss with low resistance and ff with high resistance, written to `doc/crossings.rst` |
+| `make divider-law` | the divider bench at five corners and the circuit sweeps that the sizing reads, written to `tests/cases/` (about 40 minutes) |
+| `make netlists` | the generated resistor and ladder netlists |
