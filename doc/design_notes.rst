@@ -596,6 +596,30 @@ beside it. The step needed gmin stepping and came back in another solution of th
 search now writes a - b beside VREF at every point and fails a sweep that leaves the 1.2 V state, so
 such a point stops the run instead of setting the box TC.
 
+False state with an adverse offset at cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The CI run of the revised circuit stopped on that check: sample 4 at slow_cold read 0.817 V at
+-37 C in the Range B sweep, with a - b at -0.16 mV. The point was a converged solution. A sat at
+0.574 V, where Q1 and Q2 carry almost nothing at -37 C, so A and B were set by R2 alone and the
+amplifier was balanced by its own offset and the R2 mismatch. The kick was on at 1.65 V, but the
+amplifier held the gate line against it. Between the kick's release current and about 60% of
+nominal at -40 C, nothing in the old start-up told this state from the operating one.
+
+Fix: a conduction sense in the start-up cell compares A with Q3's emitter through an 8:1 lvt pair
+on a copy of the start-up current. While A sits more than n VT ln 8 below E3, the sense raises
+``nudge``, and a weak sink of about 1 uA on B turns the amplifier's error positive, so the
+amplifier itself raises the current until Q1 conducts. In operation E3 - A is 6.6 to 11.3 mV over
+the five corners from -40 to 125 C, ``nudge`` stays below 25 mV and the sink leaks at most 17 pA
+(scratch sweep of the schematic). The sample that failed now reads 1.2003 V with no point out of
+state (trim search of that sample's deck). The false-state bench starts the operating point from
+the R2-only state with -1 mV at the amplifier input: the old cell stays at 0.82 V at slow_cold,
+and the planted fault ``no_conduction_sense`` repeats that. The start-up bench at slow_cold reads
+9.4 us (Range A) and 11.4 us (Range B).
+
+A first version drove the kick itself from the sense, with a strong sink on B. It also cleared the
+false state, but the kick toggled while the core rose and start-up at slow_cold grew to 19.9 us.
+
 Supply rejection of 34 dB
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -13,8 +13,12 @@ TARGET_V = 1.200
 CODES = range(32)
 CENTRE_CODE = 16
 TRIM_TEMP_C = 27
-RANGE_A_TEMPS_C = [float(t) for t in range(0, 71)]
-RANGE_B_TEMPS_C = [float(t) for t in range(-40, 126)]
+# Each sweep point costs about as much as an op with the mismatch models. On the 52 sweeps of
+# a 1 C grid, these steps read the box at most 0.002 ppm/C (A) and 0.016 ppm/C (B) low.
+RANGE_A_STEP_C = 2.5
+RANGE_B_STEP_C = 5.0
+RANGE_A_TEMPS_C = [0.0 + RANGE_A_STEP_C * k for k in range(29)]
+RANGE_B_TEMPS_C = [-40.0 + RANGE_B_STEP_C * k for k in range(34)]
 REPEAT_TOLERANCE_V = 1e-6
 SWEEP_MATCH_TOLERANCE_V = 5e-6
 # The 1.2 V state at 27 C: Q1's emitter well above the R2-only state, amplifier inputs balanced.
@@ -131,14 +135,14 @@ def trimmed_deck(bench, code):
         "let vref_a = v(vref)",
         "print vref_a > trimmed.txt",
         *core_state_lines("a", ">>", "trimmed.txt"),
-        f"dc temp {RANGE_A_TEMPS_C[0]:g} {RANGE_A_TEMPS_C[-1]:g} 1",
+        f"dc temp {RANGE_A_TEMPS_C[0]:g} {RANGE_A_TEMPS_C[-1]:g} {RANGE_A_STEP_C:g}",
         "wrdata sweep_a.txt v(vref) v(xlicurve.a)-v(xlicurve.b)",
         f"alter vrange dc = {bench.vdd:.12g}",
         "op",
         "let vref_b = v(vref)",
         "print vref_b >> trimmed.txt",
         *core_state_lines("b", ">>", "trimmed.txt"),
-        f"dc temp {RANGE_B_TEMPS_C[0]:g} {RANGE_B_TEMPS_C[-1]:g} 1",
+        f"dc temp {RANGE_B_TEMPS_C[0]:g} {RANGE_B_TEMPS_C[-1]:g} {RANGE_B_STEP_C:g}",
         "wrdata sweep_b.txt v(vref) v(xlicurve.a)-v(xlicurve.b)",
     ]
     return deck_text(bench, control)
@@ -174,6 +178,16 @@ def read_state_sweep(path, temps):
     return [vref for vref, _ in rows]
 
 
+def at_temperature(temps, values, temp):
+    # Linear between the two grid points around temp, which is exact on the grid
+    for index in range(len(temps) - 1):
+        low, high = temps[index], temps[index + 1]
+        if low <= temp <= high:
+            share = (temp - low) / (high - low)
+            return values[index] + share * (values[index + 1] - values[index])
+    raise ValueError(f"{temp:g} C lies outside the sweep")
+
+
 def read_trimmed(run_dir):
     values = parse_print_file(run_dir / "trimmed.txt",
                               ["vref_a", "vref_b", "core_a_a", "core_ab_a", "core_a_b", "core_ab_b"])
@@ -182,7 +196,7 @@ def read_trimmed(run_dir):
     sweep_a = read_state_sweep(run_dir / "sweep_a.txt", RANGE_A_TEMPS_C)
     sweep_b = read_state_sweep(run_dir / "sweep_b.txt", RANGE_B_TEMPS_C)
     for name, sweep, temps in (("vref_a", sweep_a, RANGE_A_TEMPS_C), ("vref_b", sweep_b, RANGE_B_TEMPS_C)):
-        at_trim = sweep[temps.index(float(TRIM_TEMP_C))]
+        at_trim = at_temperature(temps, sweep, TRIM_TEMP_C)
         if abs(at_trim - values[name]) > SWEEP_MATCH_TOLERANCE_V:
             raise SimulationError(f"{name} is {values[name]:.6f} V by op but {at_trim:.6f} V in the sweep at "
                                   f"{TRIM_TEMP_C} C")

@@ -24,6 +24,7 @@ def subckt_body(text, name):
 PROBED_COPIES = [
     ("loop.sp", "licurve_probed", "pg", "pgo", "xamp"),
     ("divloop.sp", "licurve_divprobed", "tn", "tnc", "xcurv"),
+    ("falsestate.sp", "licurve_offset", "a", "ain", "xinpair"),
 ]
 
 

@@ -111,7 +111,7 @@ def test_codes_deck_runs_every_code_and_the_repeat(tmp_path):
 def test_trimmed_deck_runs_four_analyses(tmp_path):
     deck = trimmed_deck(dummy_bench(tmp_path), 14)
     assert len(analyses(deck)) == 4
-    assert "dc temp 0 70 1" in deck.splitlines()
-    assert "dc temp -40 125 1" in deck.splitlines()
+    assert "dc temp 0 70 2.5" in deck.splitlines()
+    assert "dc temp -40 125 5" in deck.splitlines()
     assert "alter vrange dc = 1.8" in deck.splitlines()
     assert "reset" not in deck.split()

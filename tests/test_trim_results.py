@@ -3,7 +3,8 @@ from pathlib import Path
 import pytest
 
 from licurve.spice import SimulationError
-from licurve.trim import CODES, RANGE_A_TEMPS_C, check_temperatures, main, pick_code, read_codes, read_state_sweep
+from licurve.trim import (CODES, RANGE_A_TEMPS_C, RANGE_B_TEMPS_C, at_temperature, check_temperatures, main, pick_code,
+                          read_codes, read_state_sweep)
 
 REPO = Path(__file__).resolve().parent.parent
 
@@ -57,8 +58,8 @@ def test_codes_file_without_the_repeat_raises(tmp_path):
 # SWEEP STATE
 def test_good_sweep_gives_vref(tmp_path):
     vref = read_state_sweep(write_sweep(tmp_path / "sweep_a.txt"), RANGE_A_TEMPS_C)
-    assert len(vref) == 71
-    assert vref[35] == pytest.approx(1.2, abs=1e-12)
+    assert len(vref) == 29
+    assert vref[14] == pytest.approx(1.2, abs=1e-12)
 
 
 @pytest.mark.parametrize("as_text", [False, True])
@@ -70,9 +71,32 @@ def test_sweep_point_in_another_state_raises(tmp_path, as_text):
 
 @pytest.mark.parametrize("imbalance", [10e-3, -10e-3])
 def test_sweep_point_with_imbalance_raises(tmp_path, imbalance):
-    path = write_sweep(tmp_path / "sweep_a.txt", {3.0: (1.2, imbalance)})
-    with pytest.raises(SimulationError, match="at 3 C"):
+    path = write_sweep(tmp_path / "sweep_a.txt", {2.5: (1.2, imbalance)})
+    with pytest.raises(SimulationError, match="at 2.5 C"):
         read_state_sweep(path, RANGE_A_TEMPS_C)
+
+
+def test_grids_span_the_ranges():
+    assert (RANGE_A_TEMPS_C[0], RANGE_A_TEMPS_C[-1]) == (0.0, 70.0)
+    assert (RANGE_B_TEMPS_C[0], RANGE_B_TEMPS_C[-1]) == (-40.0, 125.0)
+
+
+# VALUE AT THE TRIM TEMPERATURE
+def test_value_between_grid_points_is_interpolated():
+    temps = [25.0, 27.5, 30.0]
+    assert at_temperature(temps, [1.0, 2.0, 5.0], 27.0) == pytest.approx(1.8, abs=1e-12)
+    assert at_temperature(temps, [2.0, 1.0, 5.0], 27.0) == pytest.approx(1.2, abs=1e-12)
+    assert at_temperature(temps, [1.0, 2.0, 5.0], 29.0) == pytest.approx(3.8, abs=1e-12)
+
+
+def test_value_on_a_grid_point_is_exact():
+    assert at_temperature(RANGE_B_TEMPS_C, [float(k) for k in range(34)], 25.0) == 13.0
+
+
+@pytest.mark.parametrize("temp", [-0.5, 70.5])
+def test_value_outside_the_sweep_raises(temp):
+    with pytest.raises(ValueError, match="outside"):
+        at_temperature(RANGE_A_TEMPS_C, [1.2] * len(RANGE_A_TEMPS_C), temp)
 
 
 # TEMPERATURES

@@ -10,7 +10,7 @@ VREF is VBE3 plus a polynomial in T whose quadratic term cancels that of VBE. A 
 one section of the divider: Range A is flattest from 0 to 70 C, Range B from -40 to 125 C. A 5-bit
 trim picks the tap at 27 C in Range A, and Range B keeps that code.
 
-The circuit is schematics. The layouts, the Verilog-A model and the planted faults are not built
+The circuit is schematics. The layouts, the Verilog-A model and the layout fault are not built
 yet; `signoff/pending` lists them with every figure not yet met.
 
 ## Block diagram
@@ -50,7 +50,7 @@ One subcircuit per file in `blocks/`, each device with the reason for its size b
 | licurve_mirror | core and output mirrors with their cascodes, bias copies, cascode biases, turnaround with its feedback, pull-up and I_C source |
 | licurve_curv | divider of 2/19 um units with a level-shifted diode, its native cascode, 2 pF on din and the RANGE section |
 | licurve_trim | base R_B of 136 units and a 1.072 um tail, tap string of 31 steps of 27 units, 5-level pfet_01v8_lvt tap mux and bit buffers |
-| licurve_startup | core kick on the gate line with a tail boost, and the divider's kick, which opens once the divider runs |
+| licurve_startup | core kick on the gate line with a tail boost, a conduction sense that sinks a little current from B while Q1 is off, and the divider's kick, which opens once the divider runs |
 
 ## Results
 
@@ -108,5 +108,5 @@ Longer runs, outside CI:
 |---|---|
 | `make long` | the trim search at every corner without mismatch, the crossed corners, the curvature runs and the start-up at slow_cold with codes 0 and 31 |
 | `make crossings` | every bench once at slow_cold, ff at 125 C and 1.71 V, ss with low resistance and ff with high resistance, written to `doc/crossings.rst` |
-| `make divider-law` | the divider bench at five corners and the circuit sweeps that the sizing reads, written to `tests/cases/` (about 40 minutes) |
+| `make divider-law` | the divider bench at five corners and the circuit sweeps that the sizing reads, written to `tests/cases/` (17 minutes on one core) |
 | `make netlists` | the generated resistor and ladder netlists |
