@@ -54,37 +54,41 @@ One subcircuit per file in `blocks/`, each device with the reason for its size b
 
 ## Results
 
-Schematic, from one `signoff run signoff/licurve.toml` and one `signoff run signoff/crossed.toml`
-on this commit. The trim rows come from the trim search at each corner and supply, and the mismatch
-rows from 20 fixed seeds at tt. No layout is extracted yet, so rows whose limit names the extracted
-core hold the schematic for now.
+Schematic, from `make test` on commit 3f4696d (18.6 minutes on 8 cores): one `signoff run` of
+`signoff/licurve.toml` and one of `signoff/crossed.toml`. The trim rows come from the trim search
+at each corner and supply, and the mismatch rows from 20 fixed seeds at each of tt, slow_cold and
+fast_hot. No layout is extracted in these runs, so rows whose limit names the extracted core hold
+the schematic.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
-| VREF at code 16, untrimmed | 1.185 to 1.215 V | 1.1992 V | tt | met |
-| VREF at code 16, untrimmed | 1.170 to 1.230 V | 1.1989 to 1.2081 V | all corners | met |
-| Trimmed VREF, mismatch run | 1.197 to 1.203 V | 1.1982 to 1.2018 V | all corners, 20 samples | met |
-| Trim span down and up | 45 mV or more | 58.4 and 54.7 mV | tt, least | met |
-| Range A box TC, trimmed | 20 ppm/C | 1.4 to 33.5 ppm/C | slow_cold misses (29.8, 33.5) | missed |
-| Range B box TC, same code | 40 ppm/C | 6.2 to 28.9 ppm/C | all corners, both supplies | met |
-| Range A box TC, trimmed (stretch) | 8 ppm/C | 2.98 ppm/C | tt | met |
-| Range A, mismatch run (project) | 20 ppm/C | 0.50 to 19.6 ppm/C | tt, 20 samples | met |
-| Range B, mismatch run (project) | 40 ppm/C | 4.4 to 16.5 ppm/C | tt, 20 samples | met |
-| Output noise at 10 kHz | 450 nV/rtHz | 584 to 730 nV/rtHz | all corners | missed |
-| Output noise at 10 kHz (stretch) | 200 nV/rtHz | 649 nV/rtHz | tt | missed |
-| Supply rejection at 10 kHz | 40 dB | 41.8 to 45.9 dB | all corners | met |
-| Phase margin, both ranges | 50 deg | 54.2 to 77.9 deg | all corners | met |
-| Start-up after a 10 us ramp, both ranges | 20 us | 3.3 to 10.3 us | all corners | met |
-| Supply current | 60 uA | 55.1 uA | tt | met |
+| VREF at code 16, untrimmed | 1.185 to 1.215 V | 1.2000 V | tt | met |
+| VREF at code 16, untrimmed | 1.170 to 1.230 V | 1.1967 to 1.2217 V | three corners | met |
+| Trimmed VREF, mismatch run | 1.197 to 1.203 V | 1.1983 to 1.2020 V | three corners, 20 samples each | met |
+| Trim span down and up | 45 mV or more | 48.2 and 45.2 mV | slow_cold, least | met |
+| Range A box TC, trimmed | 20 ppm/C | 0.9 to 26.8 ppm/C | fast_hot misses (24.8, 26.8) | missed |
+| Range B box TC, same code | 40 ppm/C | 4.0 to 35.8 ppm/C | three corners, both supplies | met |
+| Range A box TC, trimmed (stretch) | 8 ppm/C | 0.29 ppm/C | tt | met |
+| Output noise at 10 kHz | 450 nV/rtHz | 348 to 422 nV/rtHz | three corners | met |
+| Output noise at 10 kHz (stretch) | 200 nV/rtHz | 378 nV/rtHz | tt | missed |
+| Supply rejection at 10 kHz | 40 dB | 43.4 to 44.1 dB | three corners | met |
+| Phase margin, both ranges | 50 deg | 53.6 to 79.0 deg | three corners | met |
+| Start-up after a 10 us ramp, both ranges | 20 us | 4.7 to 11.4 us | three corners | met |
+| Supply current | 60 uA | 49.1 uA | tt | met |
 | Model agreement | 1.5 mV | not built | | pending |
-| Range A, crossed corners (project) | 20 ppm/C | 88.5 to 171 ppm/C | ss low R, ff high R | missed |
-| Range B, crossed corners (project) | 40 ppm/C | 77.8 to 135 ppm/C | ss low R, ff high R | missed |
-| Output cascode margin (project) | 0 mV or more | 45.2 mV | ff, 125 C, 1.71 V, code 0 | met |
-| Tail margin (project) | 0 mV or more | 9.7 mV | ff, 125 C, 1.71 V | met |
+| Range A, mismatch run (project) | 20 ppm/C | 0.4 to 51.6 ppm/C, 24 of 60 over | three corners | missed |
+| Range B, mismatch run (project) | 40 ppm/C | 2.5 to 60.9 ppm/C, 10 of 60 over | three corners | missed |
+| Range A, crossed corners (project) | 20 ppm/C | 3.1 to 18.1 ppm/C | ss low R, ff high R, both supplies | met |
+| Range B, crossed corners (project) | 40 ppm/C | 5.0 to 16.7 ppm/C | ss low R, ff high R, both supplies | met |
+| Divider loop peak (project) | -3 dB or less | -3.49 to -3.22 dB | five corners, both ranges | met |
+| Divider kick current (project) | 1 nA | 0.3 pA | fast_hot, most | met |
+| False state with -1 mV offset (project) | 1.15 to 1.25 V | 1.179 to 1.214 V | five corners, both ranges | met |
+| Supply rejection, ff at 125 C and 1.71 V (project) | 40 dB | 40.0 dB | | met |
+| Headroom margins, die that needs code 0 (project) | 50 or 100 mV over VDS,sat | 61 mV (tail) to 259 mV | ff at 125 C and 1.71 V | met |
 
-The largest noise contributors at 10 kHz in a `.noise` run at tt (schematic, before the last
-recentring) were the divider diode (460 nV/rtHz, nearly all flicker), each input device
-(185 nV/rtHz), each Q1 unit (94 nV/rtHz) and each of the four divider output units (74 nV/rtHz).
+At fast_hot the input pair leads the output noise (about 220 nV/rtHz each at VREF, much of it
+thermal at 10 kHz), followed by the core and output mirror units and the turnaround (`.noise`
+contributions on the schematic, design notes).
 
 `doc/design_notes.rst` keeps the failures met on the way and the two curvature runs at tt, and
 `doc/design_review.rst` the review cases with their covers.
@@ -100,7 +104,7 @@ off. SIGNOFF OPEN means that all that failed is on the pending list.
 
     make sim     # installs what it imports, then the dc bench at tt, prints VREF
     make test    # installs what it imports, then what CI runs: the tests, signoff run on each
-                 # configuration and the pending list; RUNTIME on 8 cores
+                 # configuration and the pending list; 19 minutes on 8 cores
 
 Longer runs, outside CI:
 
