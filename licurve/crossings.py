@@ -27,6 +27,7 @@ BENCH_SWEEPS = {
     "divider": None,
     "divloop": RANGES,
     "headroom": None,
+    "falsestate": RANGES,
 }
 DEFAULT_NOTE = Path("doc") / "crossings.rst"
 RUN_ROOT = Path("build") / "signoff" / "crossings"
@@ -89,6 +90,10 @@ def load_config(path, root=PROJECT_ROOT):
 
 
 def plan_runs(configs, cases=CASES, sweeps=BENCH_SWEEPS):
+    for config in configs:
+        unplanned = [bench for bench in config.benches if bench not in sweeps]
+        if unplanned:
+            raise CrossingError(f"{config.path}: bench {unplanned[0]} has no place in the crossings plan")
     runs = []
     for case in cases:
         holders = [config for config in configs if case in config.corners]

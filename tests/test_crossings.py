@@ -101,6 +101,17 @@ def test_bench_missing_from_every_holder_is_a_gap():
         ("trim", {"vdd": 1.71}, "signoff/crossed.toml"), ("loop", {"range_b": 0}, None)]
 
 
+def test_bench_outside_the_plan_fails():
+    config = Config("signoff/licurve.toml", {"slow_cold": CORNER}, ("trim", "falsestate"), ())
+    with pytest.raises(CrossingError, match="falsestate"):
+        plan_runs([config], cases=["slow_cold"], sweeps={"trim": None})
+
+
+def test_every_configured_bench_has_a_place_in_the_plan():
+    configs = [load_config(path) for path in ("signoff/licurve.toml", "signoff/crossed.toml")]
+    assert len(plan_runs(configs)) > 0
+
+
 def test_configuration_reads_its_include(tmp_path):
     (tmp_path / "base.toml").write_text('[[corner]]\nname = "slow_cold"\nprocess = "ss"\nvdd = 1.71\ntemp = -40\n'
                                         '[[spec]]\nname = "psrr"\nfigure = "psrr.psrr_10k_db"\nmin = 40\n')
