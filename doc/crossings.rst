@@ -6,12 +6,10 @@ resistance. Before the corners count as closed, every testbench is run once, wit
 the crossings that the specification's ranges allow. These are slow and cold, fast and hot at the
 low supply, and each transistor corner against the opposite resistor corner.
 
-This note was written by ``make crossings`` on commit ``2bf3776``, from a tree with uncommitted
-changes in ``README.md``, ``licurve/crossings.py``, ``licurve/sizing.py``, ``licurve/spice.py``,
-``tests/test_sizing.py``. Each run is one ``signoff sim`` on one core, two runs went at a time, and
-the whole set took 15.9 minutes. A run fails when it prints no figure line, an unreadable one, or a
-line without a figure that a row names, and a bench that no configuration with the case lists fails
-without being run.
+This note was written by ``make crossings`` on commit ``b31062b``, from a clean tree. Each run is
+one ``signoff sim`` on one core, two runs went at a time, and the whole set took 9.2 minutes. A run
+fails when it prints no figure line, an unreadable one, or a line without a figure that a row names,
+and a bench that no configuration with the case lists fails without being run.
 
 .. list-table::
    :header-rows: 1
@@ -23,23 +21,23 @@ without being run.
      - Failed
      - Not run
    * - slow_cold
-     - 13
-     - 13
+     - 15
+     - 15
      - 0
      - 0
    * - fast_hot_low_supply
-     - 13
-     - 13
+     - 15
+     - 15
      - 0
      - 0
    * - ss_low_res
-     - 13
-     - 13
+     - 15
+     - 15
      - 0
      - 0
    * - ff_high_res
-     - 13
-     - 13
+     - 15
+     - 15
      - 0
      - 0
 
@@ -72,7 +70,7 @@ The case has ss transistors, high resistance and capacitance, 1.71 V and -40 C. 
      - met
    * - dc
      - ``idd_ua``
-     - 32.014
+     - 32.705
      -
      -
    * - dc
@@ -112,12 +110,12 @@ The case has ss transistors, high resistance and capacitance, 1.71 V and -40 C. 
      - met
    * - trim
      - ``tc_b_ppm``
-     - 15.685
+     - 15.678
      - licurve.tc_range_b_mismatch: at most 40 ppm/C
      - met
    * - trim
      - ``tc_b_ppm``
-     - 15.685
+     - 15.678
      - licurve.tc_range_b: at most 40 ppm/C
      - met
    * - trim
@@ -132,7 +130,7 @@ The case has ss transistors, high resistance and capacitance, 1.71 V and -40 C. 
      - met
    * - psrr
      - ``vref_db``
-     - -43.388
+     - -43.382
      -
      -
    * - psrr
@@ -142,7 +140,7 @@ The case has ss transistors, high resistance and capacitance, 1.71 V and -40 C. 
      -
    * - psrr
      - ``psrr_10k_db``
-     - 43.388
+     - 43.382
      - licurve.psrr: at least 40 dB
      - met
    * - loop, range_b=0
@@ -152,12 +150,12 @@ The case has ss transistors, high resistance and capacitance, 1.71 V and -40 C. 
      -
    * - loop, range_b=0
      - ``f_unity_khz``
-     - 342.9
+     - 342.93
      -
      -
    * - loop, range_b=0
      - ``pm_deg``
-     - 54.584
+     - 54.605
      - licurve.stability: at least 50 deg
      - met
    * - loop, range_b=1
@@ -167,32 +165,32 @@ The case has ss transistors, high resistance and capacitance, 1.71 V and -40 C. 
      -
    * - loop, range_b=1
      - ``f_unity_khz``
-     - 339.09
+     - 339.12
      -
      -
    * - loop, range_b=1
      - ``pm_deg``
-     - 53.545
+     - 53.567
      - licurve.stability: at least 50 deg
      - met
    * - startup, range_b=0
      - ``settle_us``
-     - 12.968
+     - 9.3891
      - licurve.startup: at most 20 us
      - met
    * - startup, range_b=1
      - ``settle_us``
-     - 12.377
+     - 11.428
      - licurve.startup: at most 20 us
      - met
    * - supply
      - ``idd_avg``
-     - -3.2014e-05
+     - -3.2705e-05
      -
      -
    * - supply
      - ``idd_ua``
-     - 32.014
+     - 32.705
      -
      -
    * - divider
@@ -242,7 +240,7 @@ The case has ss transistors, high resistance and capacitance, 1.71 V and -40 C. 
      -
    * - headroom
      - ``ic_source_mv``
-     - 395.04
+     - 395.03
      -
      -
    * - headroom
@@ -280,6 +278,36 @@ The case has ss transistors, high resistance and capacitance, 1.71 V and -40 C. 
      - 199.93
      -
      -
+   * - falsestate, range_b=0
+     - ``vref_v``
+     - 1.189
+     - licurve.false_state: 1.15 to 1.25 V
+     - met
+   * - falsestate, range_b=0
+     - ``core_a_v``
+     - 0.82512
+     -
+     -
+   * - falsestate, range_b=0
+     - ``core_ab_mv``
+     - 1.0518
+     -
+     -
+   * - falsestate, range_b=1
+     - ``vref_v``
+     - 1.1884
+     - licurve.false_state: 1.15 to 1.25 V
+     - met
+   * - falsestate, range_b=1
+     - ``core_a_v``
+     - 0.82512
+     -
+     -
+   * - falsestate, range_b=1
+     - ``core_ab_mv``
+     - 1.0525
+     -
+     -
 
 fast_hot_low_supply
 -------------------
@@ -303,7 +331,7 @@ The case has ff transistors, low resistance and capacitance, 1.71 V and 125 C. I
      - met
    * - dc
      - ``idd_ua``
-     - 78.114
+     - 79.433
      -
      -
    * - dc
@@ -338,7 +366,7 @@ The case has ff transistors, low resistance and capacitance, 1.71 V and 125 C. I
      - missed
    * - trim
      - ``tc_b_ppm``
-     - 32.958
+     - 32.962
      - licurve.tc_range_b: at most 40 ppm/C
      - met
    * - trim
@@ -353,7 +381,7 @@ The case has ff transistors, low resistance and capacitance, 1.71 V and 125 C. I
      - met
    * - psrr
      - ``vref_db``
-     - -40.005
+     - -40.004
      -
      -
    * - psrr
@@ -363,12 +391,12 @@ The case has ff transistors, low resistance and capacitance, 1.71 V and 125 C. I
      -
    * - psrr
      - ``psrr_10k_db``
-     - 40.005
+     - 40.004
      - licurve.psrr: at least 40 dB
      - met
    * - psrr
      - ``psrr_10k_db``
-     - 40.005
+     - 40.004
      - crossed.psrr_hot_low_supply: at least 40 dB
      - met
    * - loop, range_b=0
@@ -378,12 +406,12 @@ The case has ff transistors, low resistance and capacitance, 1.71 V and 125 C. I
      -
    * - loop, range_b=0
      - ``f_unity_khz``
-     - 800.59
+     - 800.77
      -
      -
    * - loop, range_b=0
      - ``pm_deg``
-     - 78.6
+     - 78.618
      - licurve.stability: at least 50 deg
      - met
    * - loop, range_b=1
@@ -393,32 +421,32 @@ The case has ff transistors, low resistance and capacitance, 1.71 V and 125 C. I
      -
    * - loop, range_b=1
      - ``f_unity_khz``
-     - 785.23
+     - 785.41
      -
      -
    * - loop, range_b=1
      - ``pm_deg``
-     - 78.652
+     - 78.671
      - licurve.stability: at least 50 deg
      - met
    * - startup, range_b=0
      - ``settle_us``
-     - 7.7901
+     - 7.7787
      - licurve.startup: at most 20 us
      - met
    * - startup, range_b=1
      - ``settle_us``
-     - 5.8695
+     - 5.9603
      - licurve.startup: at most 20 us
      - met
    * - supply
      - ``idd_avg``
-     - -7.8114e-05
+     - -7.9433e-05
      -
      -
    * - supply
      - ``idd_ua``
-     - 78.114
+     - 79.433
      -
      -
    * - divider
@@ -478,7 +506,7 @@ The case has ff transistors, low resistance and capacitance, 1.71 V and 125 C. I
      - met
    * - headroom
      - ``ic_source_mv``
-     - 180.85
+     - 180.84
      - crossed.ic_source_margin: at least 50 mV
      - met
    * - headroom
@@ -488,7 +516,7 @@ The case has ff transistors, low resistance and capacitance, 1.71 V and 125 C. I
      - met
    * - headroom
      - ``feedback_mv``
-     - 209.36
+     - 209.37
      - crossed.feedback_margin: at least 100 mV
      - met
    * - headroom
@@ -513,9 +541,49 @@ The case has ff transistors, low resistance and capacitance, 1.71 V and 125 C. I
      - met
    * - headroom
      - ``tail_mv``
-     - 61.05
+     - 61.049
      - crossed.tail_margin: at least 50 mV
      - met
+   * - falsestate, range_b=0
+     - ``vref_v``
+     - 1.2128
+     - licurve.false_state: 1.15 to 1.25 V
+     - met
+   * - falsestate, range_b=0
+     - ``vref_v``
+     - 1.2128
+     - crossed.false_state_crossed: 1.15 to 1.25 V
+     - met
+   * - falsestate, range_b=0
+     - ``core_a_v``
+     - 0.53536
+     -
+     -
+   * - falsestate, range_b=0
+     - ``core_ab_mv``
+     - 1.0566
+     -
+     -
+   * - falsestate, range_b=1
+     - ``vref_v``
+     - 1.2108
+     - licurve.false_state: 1.15 to 1.25 V
+     - met
+   * - falsestate, range_b=1
+     - ``vref_v``
+     - 1.2108
+     - crossed.false_state_crossed: 1.15 to 1.25 V
+     - met
+   * - falsestate, range_b=1
+     - ``core_a_v``
+     - 0.53536
+     -
+     -
+   * - falsestate, range_b=1
+     - ``core_ab_mv``
+     - 1.0607
+     -
+     -
 
 - trim printed every figure and exited with status 1.
 
@@ -541,7 +609,7 @@ The case has ss transistors, low resistance and capacitance, 1.8 V and 27 C. Its
      - met
    * - dc
      - ``idd_ua``
-     - 58.734
+     - 59.859
      -
      -
    * - dc
@@ -581,12 +649,12 @@ The case has ss transistors, low resistance and capacitance, 1.8 V and 27 C. Its
      - met
    * - trim
      - ``tc_b_ppm``
-     - 19.177
+     - 19.18
      - licurve.tc_range_b: at most 40 ppm/C
      - met
    * - trim
      - ``tc_b_ppm``
-     - 19.177
+     - 19.18
      - crossed.tc_range_b_crossed: at most 40 ppm/C
      - met
    * - trim
@@ -601,7 +669,7 @@ The case has ss transistors, low resistance and capacitance, 1.8 V and 27 C. Its
      - met
    * - psrr
      - ``vref_db``
-     - -44.309
+     - -44.305
      -
      -
    * - psrr
@@ -611,7 +679,7 @@ The case has ss transistors, low resistance and capacitance, 1.8 V and 27 C. Its
      -
    * - psrr
      - ``psrr_10k_db``
-     - 44.309
+     - 44.305
      - licurve.psrr: at least 40 dB
      - met
    * - loop, range_b=0
@@ -621,12 +689,12 @@ The case has ss transistors, low resistance and capacitance, 1.8 V and 27 C. Its
      -
    * - loop, range_b=0
      - ``f_unity_khz``
-     - 624.28
+     - 624.39
      -
      -
    * - loop, range_b=0
      - ``pm_deg``
-     - 68.273
+     - 68.296
      - licurve.stability: at least 50 deg
      - met
    * - loop, range_b=1
@@ -636,32 +704,32 @@ The case has ss transistors, low resistance and capacitance, 1.8 V and 27 C. Its
      -
    * - loop, range_b=1
      - ``f_unity_khz``
-     - 614.49
+     - 614.59
      -
      -
    * - loop, range_b=1
      - ``pm_deg``
-     - 67.789
+     - 67.813
      - licurve.stability: at least 50 deg
      - met
    * - startup, range_b=0
      - ``settle_us``
-     - 8.4287
+     - 8.0764
      - licurve.startup: at most 20 us
      - met
    * - startup, range_b=1
      - ``settle_us``
-     - 7.2316
+     - 6.5825
      - licurve.startup: at most 20 us
      - met
    * - supply
      - ``idd_avg``
-     - -5.8734e-05
+     - -5.9859e-05
      -
      -
    * - supply
      - ``idd_ua``
-     - 58.734
+     - 59.859
      -
      -
    * - divider
@@ -741,7 +809,7 @@ The case has ss transistors, low resistance and capacitance, 1.8 V and 27 C. Its
      -
    * - headroom
      - ``pullup_mv``
-     - 543.38
+     - 543.37
      -
      -
    * - headroom
@@ -757,6 +825,46 @@ The case has ss transistors, low resistance and capacitance, 1.8 V and 27 C. Its
    * - headroom
      - ``tail_mv``
      - 132.19
+     -
+     -
+   * - falsestate, range_b=0
+     - ``vref_v``
+     - 1.2111
+     - licurve.false_state: 1.15 to 1.25 V
+     - met
+   * - falsestate, range_b=0
+     - ``vref_v``
+     - 1.2111
+     - crossed.false_state_crossed: 1.15 to 1.25 V
+     - met
+   * - falsestate, range_b=0
+     - ``core_a_v``
+     - 0.71184
+     -
+     -
+   * - falsestate, range_b=0
+     - ``core_ab_mv``
+     - 1.0322
+     -
+     -
+   * - falsestate, range_b=1
+     - ``vref_v``
+     - 1.2098
+     - licurve.false_state: 1.15 to 1.25 V
+     - met
+   * - falsestate, range_b=1
+     - ``vref_v``
+     - 1.2098
+     - crossed.false_state_crossed: 1.15 to 1.25 V
+     - met
+   * - falsestate, range_b=1
+     - ``core_a_v``
+     - 0.71184
+     -
+     -
+   * - falsestate, range_b=1
+     - ``core_ab_mv``
+     - 1.0332
      -
      -
 
@@ -782,7 +890,7 @@ The case has ff transistors, high resistance and capacitance, 1.8 V and 27 C. It
      - met
    * - dc
      - ``idd_ua``
-     - 40.975
+     - 41.85
      -
      -
    * - dc
@@ -822,12 +930,12 @@ The case has ff transistors, high resistance and capacitance, 1.8 V and 27 C. It
      - met
    * - trim
      - ``tc_b_ppm``
-     - 12.275
+     - 12.269
      - licurve.tc_range_b: at most 40 ppm/C
      - met
    * - trim
      - ``tc_b_ppm``
-     - 12.275
+     - 12.269
      - crossed.tc_range_b_crossed: at most 40 ppm/C
      - met
    * - trim
@@ -842,7 +950,7 @@ The case has ff transistors, high resistance and capacitance, 1.8 V and 27 C. It
      - met
    * - psrr
      - ``vref_db``
-     - -43.548
+     - -43.542
      -
      -
    * - psrr
@@ -852,7 +960,7 @@ The case has ff transistors, high resistance and capacitance, 1.8 V and 27 C. It
      -
    * - psrr
      - ``psrr_10k_db``
-     - 43.548
+     - 43.542
      - licurve.psrr: at least 40 dB
      - met
    * - loop, range_b=0
@@ -862,12 +970,12 @@ The case has ff transistors, high resistance and capacitance, 1.8 V and 27 C. It
      -
    * - loop, range_b=0
      - ``f_unity_khz``
-     - 381.78
+     - 381.83
      -
      -
    * - loop, range_b=0
      - ``pm_deg``
-     - 68.895
+     - 68.914
      - licurve.stability: at least 50 deg
      - met
    * - loop, range_b=1
@@ -877,32 +985,32 @@ The case has ff transistors, high resistance and capacitance, 1.8 V and 27 C. It
      -
    * - loop, range_b=1
      - ``f_unity_khz``
-     - 376.17
+     - 376.21
      -
      -
    * - loop, range_b=1
      - ``pm_deg``
-     - 68.144
+     - 68.164
      - licurve.stability: at least 50 deg
      - met
    * - startup, range_b=0
      - ``settle_us``
-     - 9.6208
+     - 9.581
      - licurve.startup: at most 20 us
      - met
    * - startup, range_b=1
      - ``settle_us``
-     - 8.8749
+     - 8.6529
      - licurve.startup: at most 20 us
      - met
    * - supply
      - ``idd_avg``
-     - -4.0975e-05
+     - -4.185e-05
      -
      -
    * - supply
      - ``idd_ua``
-     - 40.975
+     - 41.85
      -
      -
    * - divider
@@ -982,7 +1090,7 @@ The case has ff transistors, high resistance and capacitance, 1.8 V and 27 C. It
      -
    * - headroom
      - ``pullup_mv``
-     - 772.95
+     - 772.94
      -
      -
    * - headroom
@@ -998,5 +1106,45 @@ The case has ff transistors, high resistance and capacitance, 1.8 V and 27 C. It
    * - headroom
      - ``tail_mv``
      - 168.74
+     -
+     -
+   * - falsestate, range_b=0
+     - ``vref_v``
+     - 1.1793
+     - licurve.false_state: 1.15 to 1.25 V
+     - met
+   * - falsestate, range_b=0
+     - ``vref_v``
+     - 1.1793
+     - crossed.false_state_crossed: 1.15 to 1.25 V
+     - met
+   * - falsestate, range_b=0
+     - ``core_a_v``
+     - 0.71186
+     -
+     -
+   * - falsestate, range_b=0
+     - ``core_ab_mv``
+     - 1.0734
+     -
+     -
+   * - falsestate, range_b=1
+     - ``vref_v``
+     - 1.1785
+     - licurve.false_state: 1.15 to 1.25 V
+     - met
+   * - falsestate, range_b=1
+     - ``vref_v``
+     - 1.1785
+     - crossed.false_state_crossed: 1.15 to 1.25 V
+     - met
+   * - falsestate, range_b=1
+     - ``core_a_v``
+     - 0.71186
+     -
+     -
+   * - falsestate, range_b=1
+     - ``core_ab_mv``
+     - 1.0747
      -
      -
