@@ -1,37 +1,49 @@
 CONFIG := signoff/licurve.toml
 CROSSED := signoff/crossed.toml
+DRAWN := licurve_pnp licurve_rmatch licurve_inpair
 
-.PHONY: deps sim test netlists divider-law trim-corners crossed curvature startup-codes long crossings
+.PHONY: deps sim test layout extracted layout-plots netlists divider-law trim-corners crossed curvature startup-codes long crossings
 
 # PYTHON PACKAGES
 deps:
 	python3 -m pip install --quiet --disable-pip-version-check numpy pytest
 
 # MAIN JOB
-sim: deps
+sim: deps extracted
 	signoff sim $(CONFIG) dc --corner tt
 
 # CI
-test: deps
+test: deps extracted
 	python3 -m pytest -q
+	for cell in $(DRAWN); do signoff run signoff/$$cell.toml || exit 1; done
 	signoff run $(CONFIG)
 	signoff run $(CROSSED)
 	@echo "PENDING (signoff/pending)"
 	@cat signoff/pending
+
+# LAYOUT
+layout:
+	python3 tools/layout.py
+
+extracted: layout
+	for cell in $(DRAWN); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
+
+layout-plots: layout
+	python3 tools/layout_plots.py
 
 # GENERATED NETLISTS
 netlists:
 	python3 tools/gen_rmatch.py --r1-units 24 --r1-parallel 2 --r2-units 41 --r2-tail-um 31 --rd-units 215
 	python3 tools/gen_trim.py --base-units 136 --step-units 27 --base-tail-um 1.072
 
-divider-law:
+divider-law: extracted
 	python3 tools/divider_law.py
 
 # LONGER RUNS
-trim-corners:
+trim-corners: extracted
 	signoff sim $(CONFIG) trim --corner tt,slow_cold,fast_hot --samples 0
 
-crossed:
+crossed: extracted
 	signoff sim $(CROSSED) trim
 
 curvature:
@@ -43,5 +55,5 @@ startup-codes:
 long: trim-corners crossed curvature startup-codes
 
 # CROSSINGS
-crossings:
+crossings: extracted
 	python3 -m licurve.crossings

@@ -10,7 +10,8 @@ xtrim top base e3 vref trim0 trim1 trim2 trim3 trim4 vdd vss licurve_trim
 xstartup vdd vss pg isu tail din tn a b e3 licurve_startup
 
 * WIRE LOAD ESTIMATES
-* Removed once the cells are drawn and extracted.
+* Routing between the cells, which is not drawn. The drawn cells' own wiring comes with their
+* extracted netlists.
 cwa a vss 20f
 cwb b vss 20f
 cwpg pg vss 50f

@@ -47,10 +47,28 @@ def test_loop_copy_check_sees_a_change():
 
 
 # COMMON BENCH RULES
-def test_every_bench_is_single_threaded_and_loaded():
+# The drawn cells each have a bench of their own; every other bench runs the whole IP.
+BLOCK_BENCHES = {"pnp.sp": "licurve_pnp", "rmatch.sp": "licurve_rmatch", "inpair.sp": "licurve_inpair"}
+
+
+def test_every_bench_is_single_threaded():
     assert BENCHES, "no benches found"
     for bench in BENCHES:
+        assert "set num_threads=1" in bench.read_text(), bench.name
+
+
+def test_whole_ip_benches_are_loaded():
+    for bench in BENCHES:
+        if bench.name in BLOCK_BENCHES:
+            continue
         text = bench.read_text()
-        assert "set num_threads=1" in text, bench.name
         assert ".include blocks/licurve.spice" in text, bench.name
         assert re.search(r"^cload vref 0 5p$", text, flags=re.M), bench.name
+
+
+@pytest.mark.parametrize("bench, cell", sorted(BLOCK_BENCHES.items()))
+def test_block_bench_holds_its_cell_alone(bench, cell):
+    text = (ROOT / "benches" / bench).read_text()
+    assert f".include blocks/{cell}.spice" in text
+    assert re.search(rf"^x\S+ .* {cell}$", text, flags=re.M)
+    assert "blocks/licurve.spice" not in text

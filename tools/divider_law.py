@@ -72,12 +72,22 @@ def signoff_sim(root, config, bench, corner, names, extra=()):
 
 
 # SCRATCH COPIES
+EXTRACTED_CELL = re.compile(r'^\[\[cell\]\]\nname = "(\w+)"\nnetlist = "build/extracted/\1\.spice"\n', re.M)
+
+
 def scratch_copy(run_dir, name, rd_units=None, range_b=False):
     root = run_dir / name
     if root.exists():
         shutil.rmtree(root)
     for folder in ("blocks", "benches", "signoff"):
         shutil.copytree(ROOT / folder, root / folder)
+
+    # The copy simulates its own schematics, because its R_D may differ from the drawn cell
+    for config in (root / "signoff").glob("*.toml"):
+        text = config.read_text()
+        config.write_text(EXTRACTED_CELL.sub("", text))
+        if "build/extracted" in config.read_text():
+            raise SimulationError(f"{config} still names an extracted netlist")
 
     if rd_units is not None:
         cell = ROOT / "blocks" / "licurve_rmatch.spice"

@@ -10,8 +10,10 @@ VREF is VBE3 plus a polynomial in T whose quadratic term cancels that of VBE. A 
 one section of the divider: Range A is flattest from 0 to 70 C, Range B from -40 to 125 C. A 5-bit
 trim picks the tap at 27 C in Range A, and Range B keeps that code.
 
-The circuit is schematics. The layouts, the Verilog-A model and the layout fault are not built
-yet; `signoff/pending` lists them with every figure not yet met.
+The three matched cells of the core (the pnp array, the matched resistors and the input pair) are
+drawn and extracted, and the whole-IP runs simulate their extracted netlists with the other cells'
+schematics. The Verilog-A model and the datasheet are not built yet; `signoff/pending` lists them
+with every figure not yet met.
 
 ## Block diagram
 
@@ -42,7 +44,7 @@ One subcircuit per file in `blocks/`, each device with the reason for its size b
 
 | Cell | Contents |
 |---|---|
-| licurve | top cell, ports as above, and the estimated wire loads until layout |
+| licurve | top cell, ports as above, and estimated loads for the routing between the cells |
 | licurve_pnp | Q1 (2 units), Q2 (16 units) and Q3 (2 units) |
 | licurve_rmatch | R1 (two strings of 48 short units), R2A and R2B (41 long units and a 31 um tail each), R_D (215 short units) |
 | licurve_inpair | nfet_01v8 input pair, 300/3 um each |
@@ -51,6 +53,27 @@ One subcircuit per file in `blocks/`, each device with the reason for its size b
 | licurve_curv | divider of 2/19 um units with a level-shifted diode, its native cascode, 2 pF on din and the RANGE section |
 | licurve_trim | base R_B of 136 units and a 1.072 um tail, tap string of 31 steps of 27 units, 5-level pfet_01v8_lvt tap mux and bit buffers |
 | licurve_startup | core kick on the gate line with a tail boost, a conduction sense that sinks a little current from B while Q1 is off, and the divider's kick, which opens once the divider runs |
+
+## Layout
+
+`tools/layout.py` draws the three matched cells with klayout.db, reading the kit's fixed pnp cell
+from `$PDK_ROOT` at build time (`make layout`, GDS in `build/layout/`, none committed). Each cell
+has its own sign-off configuration of kind analog, and `make extracted` writes the netlists that
+the whole-IP benches use. `doc/layout.rst` describes the floorplans.
+
+| Cell | Floorplan | Area | Extracted wiring | Row on its own bench |
+|---|---|---|---|---|
+| licurve_pnp | 7 x 6 kit units, Q1 and Q3 at the centre, point-symmetric, a ring of 22 dummies | 1885 um2 | 71 fF | delta VBE over VT ln 8 of 1.0127 to 1.0157 (limit 1.000 to 1.020) |
+| licurve_rmatch | R1 and R_D interleaved in 12 rows of 28 short bars, R2A and R2B alternating in 84 long bars, dummies at every row end | 13324 um2 | 1258 fF | R2A/R2B - 1 below 0.001 ppm (limit 108 ppm) |
+| licurve_inpair | two rows of twelve 25/3 um fingers, ABBA, the lower row turned 180 degrees, dummy fingers and a tap ring | 3725 um2 | 230 fF | systematic offset below 0.00001 uV (limit 15 uV) |
+
+All three show zero DRC errors in KLayout and Magic and an LVS match (`signoff run` of each
+configuration; the figures are from the extracted cells). The plots are drawn from the GDS by
+`make layout-plots`.
+
+![licurve_pnp](doc/layout_pnp.png)
+![licurve_rmatch](doc/layout_rmatch.png)
+![licurve_inpair](doc/layout_inpair.png)
 
 ## Results
 
@@ -95,16 +118,18 @@ contributions on the schematic, design notes).
 
 ## Tools
 
-The project needs ngspice 45, Python 3.11, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the
-sign-off command installed on the machine. `make sim` and `make test` install NumPy and pytest
-from PyPI first. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed
+The project needs ngspice 45, Python 3.11 with KLayout's Python module, the SKY130 kit under
+`$PDK_ROOT`, Magic and netgen, and `signoff`, the sign-off command installed on the machine.
+`make sim` and `make test` install NumPy and pytest from PyPI first, then draw the layouts and
+extract them. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that all that failed is on the pending list.
 
 ## Use
 
-    make sim     # installs what it imports, then the dc bench at tt, prints VREF
-    make test    # installs what it imports, then what CI runs: the tests, signoff run on each
-                 # configuration and the pending list; 19 minutes on 8 cores
+    make sim     # installs what it imports, draws and extracts the layouts, then the dc bench at tt
+    make test    # installs what it imports, then what CI runs: the layouts and their extraction,
+                 # the tests, signoff run on each configuration and the pending list;
+                 # 19 minutes on 8 cores
 
 Longer runs, outside CI:
 
@@ -114,3 +139,4 @@ Longer runs, outside CI:
 | `make crossings` | every bench once at slow_cold, ff at 125 C and 1.71 V, ss with low resistance and ff with high resistance, written to `doc/crossings.rst` |
 | `make divider-law` | the divider bench at five corners and the circuit sweeps that the sizing reads, written to `tests/cases/` (17 minutes on one core) |
 | `make netlists` | the generated resistor and ladder netlists |
+| `make layout-plots` | the layout plots in `doc/` |
