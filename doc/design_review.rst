@@ -108,10 +108,12 @@ missed, is on the pending list.
      - A trim search that resets the netlist for each code could compare different dies and pass
        by selection.
      - Serious
-     - The search changes the pin sources with ``alter``, never resets, and fails when code 16
-       read again differs by more than 1 uV, or when the trimmed run differs from the search.
-     - ``tests/test_trim_codes.py`` (no reset in the decks), ``tests/test_trim_results.py`` (a
-       changed repeat fails), and every sample of ``licurve.trimmed_vref``.
+     - The search reads every tap of the ladder from one operating point, since the mux carries
+       no DC current, and fails when VREF through the mux at code 16 differs from its tap by more
+       than 1 uV. The trimmed run changes the pin sources with ``alter``, never resets, and fails
+       when its VREF differs from the chosen tap by more than 1 uV.
+     - ``tests/test_trim_codes.py`` (one op, no reset in the decks), ``tests/test_trim_results.py``
+       (VREF away from its tap fails), and every sample of ``licurve.trimmed_vref``.
    * - P3
      - The locked corners pair slow transistors with high resistance. Crossed, the divider's ratio
        moves with beta times R squared and the trim cannot remove its slope.

@@ -13,11 +13,11 @@ TARGET_V = 1.200
 CODES = range(32)
 CENTRE_CODE = 16
 TRIM_TEMP_C = 27
-# Each sweep point costs about as much as an op with the mismatch models. On the 52 sweeps of
-# a 1 C grid, these steps read the box at most 0.002 ppm/C (A) and 0.016 ppm/C (B) low.
-RANGE_A_STEP_C = 2.5
+# Each sweep point costs about as much as an op with the mismatch models. On 52 samples swept on
+# a 1 C grid, these steps read the box at most 0.007 ppm/C (A) and 0.016 ppm/C (B) low.
+RANGE_A_STEP_C = 5.0
 RANGE_B_STEP_C = 5.0
-RANGE_A_TEMPS_C = [0.0 + RANGE_A_STEP_C * k for k in range(29)]
+RANGE_A_TEMPS_C = [0.0 + RANGE_A_STEP_C * k for k in range(15)]
 RANGE_B_TEMPS_C = [-40.0 + RANGE_B_STEP_C * k for k in range(34)]
 REPEAT_TOLERANCE_V = 1e-6
 SWEEP_MATCH_TOLERANCE_V = 5e-6
@@ -116,15 +116,24 @@ def core_state_lines(suffix, redirect, path):
             f"print core_ab_{suffix} >> {path}"]
 
 
+def tap_node(code):
+    # The mux carries no DC current, so VREF at a code is the voltage of the tap it selects. The
+    # string runs from the ladder's base (code 0) to TOP (code 31).
+    if code == 0:
+        return "v(xlicurve.base)"
+    if code == CODES[-1]:
+        return "v(xlicurve.top)"
+    return f"v(xlicurve.xtrim.tap{code})"
+
+
 def codes_deck(bench):
-    control = []
+    control = [*set_code_lines(CENTRE_CODE, bench.vdd), "op"]
     for code in CODES:
         redirect = ">" if code == 0 else ">>"
-        control += [*set_code_lines(code, bench.vdd), "op", f"let code_{code} = v(vref)",
-                    f"print code_{code} {redirect} codes.txt"]
-    # A repeat of the centre code shows that the alters kept the same die
-    control += [*set_code_lines(CENTRE_CODE, bench.vdd), "op", f"let repeat_{CENTRE_CODE} = v(vref)",
-                f"print repeat_{CENTRE_CODE} >> codes.txt", *core_state_lines("search", ">>", "codes.txt")]
+        control += [f"let code_{code} = {tap_node(code)}", f"print code_{code} {redirect} codes.txt"]
+    # VREF through the mux at the centre code must equal its tap
+    control += [f"let vref_{CENTRE_CODE} = v(vref)", f"print vref_{CENTRE_CODE} >> codes.txt",
+                *core_state_lines("search", ">>", "codes.txt")]
     return deck_text(bench, control)
 
 
@@ -157,14 +166,15 @@ def check_core_state(values, suffix):
 
 
 def read_codes(path):
-    names = [f"code_{code}" for code in CODES] + [f"repeat_{CENTRE_CODE}", "core_a_search", "core_ab_search"]
+    names = [f"code_{code}" for code in CODES] + [f"vref_{CENTRE_CODE}", "core_a_search", "core_ab_search"]
     values = parse_print_file(path, names)
     check_core_state(values, "search")
     table = [(code, values[f"code_{code}"]) for code in CODES]
-    repeat = values[f"repeat_{CENTRE_CODE}"]
-    first = values[f"code_{CENTRE_CODE}"]
-    if abs(repeat - first) > REPEAT_TOLERANCE_V:
-        raise SimulationError(f"code {CENTRE_CODE} read {first:.9f} V and then {repeat:.9f} V, the die changed")
+    through_mux = values[f"vref_{CENTRE_CODE}"]
+    tap = values[f"code_{CENTRE_CODE}"]
+    if abs(through_mux - tap) > REPEAT_TOLERANCE_V:
+        raise SimulationError(f"tap {CENTRE_CODE} reads {tap:.9f} V but VREF at code {CENTRE_CODE} reads "
+                              f"{through_mux:.9f} V")
     return table
 
 
@@ -223,7 +233,7 @@ def simulate(bench, name, text, results, analyses):
 
 
 def search(bench):
-    simulate(bench, "codes", codes_deck(bench), ["codes.txt"], len(CODES) + 1)
+    simulate(bench, "codes", codes_deck(bench), ["codes.txt"], 1)
     table = read_codes(bench.run_dir / "codes.txt")
     code = pick_code(table)
 

@@ -99,19 +99,23 @@ def test_set_code_lines_drive_the_pin_sources():
 
 
 # DECKS
-def test_codes_deck_runs_every_code_and_the_repeat(tmp_path):
+def test_codes_deck_reads_every_tap_from_one_op(tmp_path):
     deck = codes_deck(dummy_bench(tmp_path))
-    assert len(analyses(deck)) == len(CODES) + 1
+    assert len(analyses(deck)) == 1
     assert "reset" not in deck.split()
     assert "set num_threads=1" in deck.splitlines()
+    assert "let code_0 = v(xlicurve.base)" in deck.splitlines()
+    assert "let code_5 = v(xlicurve.xtrim.tap5)" in deck.splitlines()
+    assert "let code_31 = v(xlicurve.top)" in deck.splitlines()
     assert deck.count("print code_0 > codes.txt") == 1
-    assert "print repeat_16 >> codes.txt" in deck
+    assert "print vref_16 >> codes.txt" in deck
+    assert deck.index("alter vtrim4 dc = 1.8") < deck.index("\nop\n")
 
 
 def test_trimmed_deck_runs_four_analyses(tmp_path):
     deck = trimmed_deck(dummy_bench(tmp_path), 14)
     assert len(analyses(deck)) == 4
-    assert "dc temp 0 70 2.5" in deck.splitlines()
+    assert "dc temp 0 70 5" in deck.splitlines()
     assert "dc temp -40 125 5" in deck.splitlines()
     assert "alter vrange dc = 1.8" in deck.splitlines()
     assert "reset" not in deck.split()

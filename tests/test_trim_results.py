@@ -9,10 +9,10 @@ from licurve.trim import (CODES, RANGE_A_TEMPS_C, RANGE_B_TEMPS_C, at_temperatur
 REPO = Path(__file__).resolve().parent.parent
 
 
-def write_codes(path, repeat_offset=0.0, core_a=0.62, core_ab=0.2e-3):
+def write_codes(path, mux_offset=0.0, core_a=0.62, core_ab=0.2e-3):
     volts = {code: 1.19 + 0.7e-3 * code for code in CODES}
     lines = [f"code_{code} = {value:.12e}" for code, value in volts.items()]
-    lines += [f"repeat_16 = {volts[16] + repeat_offset:.12e}",
+    lines += [f"vref_16 = {volts[16] + mux_offset:.12e}",
               f"core_a_search = {core_a:.12e}",
               f"core_ab_search = {core_ab:.12e}"]
     path.write_text("\n".join(lines) + "\n")
@@ -30,16 +30,16 @@ def write_sweep(path, changes=None):
 
 # CODE SEARCH RESULTS
 def test_good_codes_file_gives_the_table(tmp_path):
-    table = read_codes(write_codes(tmp_path / "codes.txt", repeat_offset=0.5e-6))
+    table = read_codes(write_codes(tmp_path / "codes.txt", mux_offset=0.5e-6))
     assert [code for code, _ in table] == list(CODES)
     assert table[16][1] == pytest.approx(1.2012, abs=1e-12)
     assert pick_code(table) == 14
 
 
 @pytest.mark.parametrize("offset", [2e-6, -2e-6, 1e-3])
-def test_repeat_that_moved_raises(tmp_path, offset):
-    with pytest.raises(SimulationError, match="die changed"):
-        read_codes(write_codes(tmp_path / "codes.txt", repeat_offset=offset))
+def test_vref_away_from_its_tap_raises(tmp_path, offset):
+    with pytest.raises(SimulationError, match="tap 16"):
+        read_codes(write_codes(tmp_path / "codes.txt", mux_offset=offset))
 
 
 @pytest.mark.parametrize("core_a, core_ab", [(0.3, 0.2e-3), (0.62, 20e-3), (0.62, -20e-3)])
@@ -48,18 +48,18 @@ def test_core_out_of_state_raises(tmp_path, core_a, core_ab):
         read_codes(write_codes(tmp_path / "codes.txt", core_a=core_a, core_ab=core_ab))
 
 
-def test_codes_file_without_the_repeat_raises(tmp_path):
+def test_codes_file_without_vref_at_the_centre_raises(tmp_path):
     path = write_codes(tmp_path / "codes.txt")
-    path.write_text("".join(line for line in path.read_text().splitlines(True) if "repeat" not in line))
-    with pytest.raises(SimulationError, match="repeat_16"):
+    path.write_text("".join(line for line in path.read_text().splitlines(True) if "vref_16" not in line))
+    with pytest.raises(SimulationError, match="vref_16"):
         read_codes(path)
 
 
 # SWEEP STATE
 def test_good_sweep_gives_vref(tmp_path):
     vref = read_state_sweep(write_sweep(tmp_path / "sweep_a.txt"), RANGE_A_TEMPS_C)
-    assert len(vref) == 29
-    assert vref[14] == pytest.approx(1.2, abs=1e-12)
+    assert len(vref) == 15
+    assert vref[7] == pytest.approx(1.2, abs=1e-12)
 
 
 @pytest.mark.parametrize("as_text", [False, True])
@@ -71,8 +71,8 @@ def test_sweep_point_in_another_state_raises(tmp_path, as_text):
 
 @pytest.mark.parametrize("imbalance", [10e-3, -10e-3])
 def test_sweep_point_with_imbalance_raises(tmp_path, imbalance):
-    path = write_sweep(tmp_path / "sweep_a.txt", {2.5: (1.2, imbalance)})
-    with pytest.raises(SimulationError, match="at 2.5 C"):
+    path = write_sweep(tmp_path / "sweep_a.txt", {5.0: (1.2, imbalance)})
+    with pytest.raises(SimulationError, match="at 5 C"):
         read_state_sweep(path, RANGE_A_TEMPS_C)
 
 
@@ -83,10 +83,10 @@ def test_grids_span_the_ranges():
 
 # VALUE AT THE TRIM TEMPERATURE
 def test_value_between_grid_points_is_interpolated():
-    temps = [25.0, 27.5, 30.0]
-    assert at_temperature(temps, [1.0, 2.0, 5.0], 27.0) == pytest.approx(1.8, abs=1e-12)
-    assert at_temperature(temps, [2.0, 1.0, 5.0], 27.0) == pytest.approx(1.2, abs=1e-12)
-    assert at_temperature(temps, [1.0, 2.0, 5.0], 29.0) == pytest.approx(3.8, abs=1e-12)
+    temps = [25.0, 30.0, 35.0]
+    assert at_temperature(temps, [1.0, 2.0, 5.0], 27.0) == pytest.approx(1.4, abs=1e-12)
+    assert at_temperature(temps, [2.0, 1.0, 5.0], 27.0) == pytest.approx(1.6, abs=1e-12)
+    assert at_temperature(temps, [1.0, 2.0, 5.0], 33.0) == pytest.approx(3.8, abs=1e-12)
 
 
 def test_value_on_a_grid_point_is_exact():
