@@ -41,21 +41,28 @@ xdut vdd 0 vref range trim0 trim1 trim2 trim3 trim4 a ain licurve_offset
 cload vref 0 5p
 
 * ADVERSE OFFSET
-* With Q1 and Q2 off, A = B through R2 alone. An input offset of this sign then holds the core at
-* about half its current unless the start-up circuit breaks the balance.
+* With Q1 and Q2 off, A = B through R2 alone. An input offset of this sign then holds the core
+* below half its current unless the start-up circuit breaks the balance.
 vos ain a dc -1m
 
 * START FROM THE R2-ONLY STATE
-* The node values of a false state seen at -37 C in a trim sweep of the mismatch run at slow_cold.
-.nodeset v(a)=0.57 v(xdut.b)=0.57 v(xdut.pg)=0.675 v(xdut.tail)=0.033 v(xdut.isu)=0.594 v(xdut.xstartup.kick)=1.65 v(vref)=0.817
+* The operating point is taken with A clamped at 0.57 V, where Q1 and Q2 barely conduct at -40 C.
+* The clamp opens at 1 us, and the core must then reach the 1.2 V state by itself. A state that
+* holds without the clamp is an equilibrium of its own, whatever path the solver took.
+vclamp clampv 0 0.57
+sclamp clampv a hold 0 clampswitch
+vhold hold 0 pwl(0 1 1u 1 1.1u 0)
+.model clampswitch sw vt=0.5 vh=0 ron=100 roff=1e15
 
 .control
 set num_threads=1
 save vref a xdut.b
 op
-let vref_v = v(vref)
-let core_a_v = v(a)
-let core_ab_mv = (v(a) - v(xdut.b))*1e3
+tran 0.1u 200u
+let last = length(time) - 1
+let vref_v = v(vref)[last]
+let core_a_v = v(a)[last]
+let core_ab_mv = (v(a)[last] - v(xdut.b)[last])*1e3
 print vref_v core_a_v core_ab_mv
 .endc
 .end

@@ -612,10 +612,16 @@ on a copy of the start-up current. While A sits more than n VT ln 8 below E3, th
 amplifier itself raises the current until Q1 conducts. In operation E3 - A is 6.6 to 11.3 mV over
 the five corners from -40 to 125 C, ``nudge`` stays below 25 mV and the sink leaks at most 17 pA
 (scratch sweep of the schematic). The sample that failed now reads 1.2003 V with no point out of
-state (trim search of that sample's deck). The false-state bench starts the operating point from
-the R2-only state with -1 mV at the amplifier input: the old cell stays at 0.82 V at slow_cold,
-and the planted fault ``no_conduction_sense`` repeats that. The start-up bench at slow_cold reads
-9.4 us (Range A) and 11.4 us (Range B).
+state (trim search of that sample's deck). The false-state bench takes the operating point with A
+clamped at 0.57 V and -1 mV at the amplifier input, opens the clamp and reads VREF 200 us later.
+Without the sink on B (the planted fault ``no_conduction_sense``) the core stays at 0.80 V at
+slow_cold in both ranges with the extracted cells, and with it every corner reaches 1.188 to
+1.214 V. The start-up bench at slow_cold reads 9.4 us (Range A) and 11.4 us (Range B).
+
+The first false-state bench started a plain operating point from a ``.nodeset`` at the false
+state. It caught the fault on the schematic, but with the extracted cells the solver reached the
+1.2 V state from the same nodeset, so the fault went uncaught in CI. A transient after releasing a
+clamp asks whether the state holds, not where the solver lands.
 
 A first version drove the kick itself from the sense, with a strong sink on B. It also cleared the
 false state, but the kick toggled while the core rose and start-up at slow_cold grew to 19.9 us.

@@ -77,35 +77,37 @@ configuration; the figures are from the extracted cells). The plots are drawn fr
 
 ## Results
 
-Schematic, from `make test` on commit 3f4696d (18.6 minutes on 8 cores): one `signoff run` of
-`signoff/licurve.toml` and one of `signoff/crossed.toml`. The trim rows come from the trim search
-at each corner and supply, and the mismatch rows from 20 fixed seeds at each of tt, slow_cold and
-fast_hot. No layout is extracted in these runs, so rows whose limit names the extracted core hold
-the schematic.
+Whole IP with the three drawn cells simulated from their extracted netlists (capacitance only) and
+the other cells from their schematics. The licurve rows come from `make test` on commit d31213e
+(its `signoff run signoff/licurve.toml`). The crossed rows come from `signoff run
+signoff/crossed.toml` and the false-state rows from `signoff sim` of that bench, both on the
+commit after it, which changed only the false-state bench. The trim rows come
+from the trim search at each corner and supply, and the mismatch rows from 20 fixed seeds at each
+of tt, slow_cold and fast_hot.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
 | VREF at code 16, untrimmed | 1.185 to 1.215 V | 1.2000 V | tt | met |
 | VREF at code 16, untrimmed | 1.170 to 1.230 V | 1.1967 to 1.2217 V | three corners | met |
-| Trimmed VREF, mismatch run | 1.197 to 1.203 V | 1.1983 to 1.2020 V | three corners, 20 samples each | met |
+| Trimmed VREF, mismatch run | 1.197 to 1.203 V | 1.1981 to 1.2019 V | three corners, 20 samples each | met |
 | Trim span down and up | 45 mV or more | 48.2 and 45.2 mV | slow_cold, least | met |
 | Range A box TC, trimmed | 20 ppm/C | 0.9 to 26.8 ppm/C | fast_hot misses (24.8, 26.8) | missed |
 | Range B box TC, same code | 40 ppm/C | 4.0 to 35.8 ppm/C | three corners, both supplies | met |
-| Range A box TC, trimmed (stretch) | 8 ppm/C | 0.29 ppm/C | tt | met |
+| Range A box TC, trimmed (stretch) | 8 ppm/C | 0.28 ppm/C | tt | met |
 | Output noise at 10 kHz | 450 nV/rtHz | 348 to 422 nV/rtHz | three corners | met |
 | Output noise at 10 kHz (stretch) | 200 nV/rtHz | 378 nV/rtHz | tt | missed |
 | Supply rejection at 10 kHz | 40 dB | 43.4 to 44.1 dB | three corners | met |
-| Phase margin, both ranges | 50 deg | 53.6 to 79.0 deg | three corners | met |
-| Start-up after a 10 us ramp, both ranges | 20 us | 4.7 to 11.4 us | three corners | met |
+| Phase margin, both ranges | 50 deg | 53.3 to 78.8 deg | three corners | met |
+| Start-up after a 10 us ramp, both ranges | 20 us | 4.5 to 11.4 us | three corners | met |
 | Supply current | 60 uA | 49.1 uA | tt | met |
 | Model agreement | 1.5 mV | not built | | pending |
-| Range A, mismatch run (project) | 20 ppm/C | 0.4 to 51.6 ppm/C, 24 of 60 over | three corners | missed |
-| Range B, mismatch run (project) | 40 ppm/C | 2.5 to 60.9 ppm/C, 10 of 60 over | three corners | missed |
+| Range A, mismatch run (project) | 20 ppm/C | 0.5 to 49.9 ppm/C, 18 of 60 over | three corners | missed |
+| Range B, mismatch run (project) | 40 ppm/C | 2.9 to 59.5 ppm/C, 4 of 60 over | three corners | missed |
 | Range A, crossed corners (project) | 20 ppm/C | 3.1 to 18.1 ppm/C | ss low R, ff high R, both supplies | met |
 | Range B, crossed corners (project) | 40 ppm/C | 5.0 to 16.7 ppm/C | ss low R, ff high R, both supplies | met |
-| Divider loop peak (project) | -3 dB or less | -3.49 to -3.22 dB | five corners, both ranges | met |
+| Divider loop peak (project) | -3 dB or less | -3.49 to -3.23 dB | five corners, both ranges | met |
 | Divider kick current (project) | 1 nA | 0.3 pA | fast_hot, most | met |
-| False state with -1 mV offset (project) | 1.15 to 1.25 V | 1.179 to 1.214 V | five corners, both ranges | met |
+| False state, -1 mV offset, clamp released (project) | 1.15 to 1.25 V | 1.178 to 1.214 V | five corners, both ranges | met |
 | Supply rejection, ff at 125 C and 1.71 V (project) | 40 dB | 40.0 dB | | met |
 | Headroom margins, die that needs code 0 (project) | 50 or 100 mV over VDS,sat | 61 mV (tail) to 259 mV | ff at 125 C and 1.71 V | met |
 
@@ -129,7 +131,7 @@ off. SIGNOFF OPEN means that all that failed is on the pending list.
     make sim     # installs what it imports, draws and extracts the layouts, then the dc bench at tt
     make test    # installs what it imports, then what CI runs: the layouts and their extraction,
                  # the tests, signoff run on each configuration and the pending list;
-                 # 19 minutes on 8 cores
+                 # about 30 minutes on 8 cores
 
 Longer runs, outside CI:
 
