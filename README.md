@@ -131,7 +131,7 @@ off. SIGNOFF OPEN means that all that failed is on the pending list.
     make sim     # installs what it imports, draws and extracts the layouts, then the dc bench at tt
     make test    # installs what it imports, then what CI runs: the layouts and their extraction,
                  # the tests, signoff run on each configuration and the pending list;
-                 # about 30 minutes on 8 cores
+                 # about 35 minutes on 8 cores (34 minutes for .ci/run on commit 59e82a6)
 
 Longer runs, outside CI:
 
