@@ -10,8 +10,9 @@ sys.path.insert(0, str(ROOT / "tools"))
 
 import klayout.db as db  # noqa: E402
 from divider_law import EXTRACTED_CELL  # noqa: E402
+from layout import CELLS  # noqa: E402
 
-DRAWN = ("licurve_pnp", "licurve_rmatch", "licurve_inpair")
+DRAWN = tuple(CELLS)
 
 
 def ports(cell):

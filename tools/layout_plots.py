@@ -7,7 +7,8 @@ from pathlib import Path
 
 import klayout.lay as lay
 
-CELLS = ("licurve_pnp", "licurve_rmatch", "licurve_inpair")
+from layout import CELLS
+
 PIXELS = 640
 
 
