@@ -84,10 +84,10 @@ def scratch_copy(run_dir, name, rd_units=None, range_b=False):
 
     # The copy simulates its own schematics, because its R_D may differ from the drawn cell
     for config in (root / "signoff").glob("*.toml"):
-        text = config.read_text()
-        config.write_text(EXTRACTED_CELL.sub("", text))
-        if "build/extracted" in config.read_text():
+        text = EXTRACTED_CELL.sub("", config.read_text())
+        if "build/extracted" in text:
             raise SimulationError(f"{config} still names an extracted netlist")
+        config.write_text(text)
 
     if rd_units is not None:
         cell = ROOT / "blocks" / "licurve_rmatch.spice"
