@@ -112,7 +112,8 @@ about 0.8 mV, which the trim absorbs.
 Not run
 ~~~~~~~
 
-- Mismatch samples of the cell, and any run of the extracted cell inside the top cell.
+- Mismatch samples of the cell on its own bench. The whole-IP runs simulate this cell's extracted
+  netlist (README, Results).
 - Wire resistance in the signed-off netlist, which is capacitance only.
 - Antenna and density rules, which sign-off does not run for this cell.
 
@@ -212,7 +213,6 @@ Not run
 - Extraction with wire resistance (parasitics rc), so the straps and risers add no resistance to
   the ratio.
 - The mismatch run at slow_cold and fast_hot. The row itself runs without mismatch.
-- The whole IP on the extracted cell. ``signoff/licurve.toml`` still simulates the schematic.
 - Antenna and density rules. Note also that LVS merges series and parallel resistors, so it
   compares the total size of each string and not the order of its units.
 
@@ -294,7 +294,7 @@ Failures met
 Not run
 ~~~~~~~
 
-We did not run resistance extraction, antenna or density rules, a mismatch run on the extracted
-cell, or the amplifier with this cell in place of its schematic. The top cell still holds its
-estimate of 20 fF each on a and b, below the 99 fF that this cell alone adds, and the loop's phase
-margin has not been rerun with the extracted value.
+We did not run resistance extraction, antenna or density rules, or a mismatch run on the extracted
+cell on its own. The whole-IP runs, the phase margin among them, simulate this cell's extracted
+netlist (README, Results), and the top cell's 20 fF on a and b now stands only for the routing
+between the cells, which is not drawn.
