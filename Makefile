@@ -2,7 +2,9 @@ CONFIG := signoff/licurve.toml
 CROSSED := signoff/crossed.toml
 DRAWN := licurve_pnp licurve_rmatch licurve_inpair
 
-.PHONY: deps sim test layout extracted layout-plots netlists divider-law trim-corners crossed curvature startup-codes long crossings
+MODEL := build/licurve.osdi
+
+.PHONY: deps sim test model layout extracted layout-plots netlists divider-law trim-corners crossed curvature startup-codes long crossings model-sweeps
 
 # PYTHON PACKAGES
 deps:
@@ -13,13 +15,20 @@ sim: deps extracted
 	signoff sim $(CONFIG) dc --corner tt
 
 # CI
-test: deps extracted
+test: deps extracted model
 	python3 -m pytest -q
 	for cell in $(DRAWN); do signoff run signoff/$$cell.toml || exit 1; done
 	signoff run $(CONFIG)
 	signoff run $(CROSSED)
 	@echo "PENDING (signoff/pending)"
 	@cat signoff/pending
+
+# VERILOG-A MODEL
+model: $(MODEL)
+
+$(MODEL): model/licurve.va
+	mkdir -p build
+	openvaf $< -o $@
 
 # LAYOUT
 layout:
@@ -53,6 +62,9 @@ startup-codes:
 	python3 tools/startup_codes.py
 
 long: trim-corners crossed curvature startup-codes
+
+model-sweeps: extracted model
+	python3 tools/model_sweeps.py
 
 # CROSSINGS
 crossings: extracted

@@ -28,6 +28,7 @@ BENCH_SWEEPS = {
     "divloop": RANGES,
     "headroom": None,
     "falsestate": RANGES,
+    "model": None,
 }
 DEFAULT_NOTE = Path("doc") / "crossings.rst"
 RUN_ROOT = Path("build") / "signoff" / "crossings"

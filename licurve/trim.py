@@ -75,16 +75,16 @@ def set_code_lines(code, vdd):
     return [f"alter vtrim{bit} dc = {level * vdd:.12g}" for bit, level in enumerate(code_bits(code))]
 
 
-def deck_text(bench, control_lines):
+def deck_text(bench, control_lines, temp_c=TRIM_TEMP_C, extra_lines=(), supply_ac=False):
     lines = [
         f"* {bench.title}",
         f".include {bench.header}",
-        f".temp {TRIM_TEMP_C}",
+        f".temp {temp_c:g}",
         f".include {bench.netlist}",
         f".include {bench.top_cell}",
         "",
         "* SUPPLY AND PINS",
-        "vsup sup 0 {vdd}",
+        "vsup sup 0 dc {vdd} ac 0" if supply_ac else "vsup sup 0 {vdd}",
         "rsup sup vdd 10",
         "vrange range_drive 0 0",
         "rrange range_drive range 1k",
@@ -93,6 +93,7 @@ def deck_text(bench, control_lines):
         lines += [f"vtrim{bit} trim{bit}_drive 0 0", f"rtrim{bit} trim{bit}_drive trim{bit} 1k"]
     lines += [
         "cload vref 0 5p",
+        *extra_lines,
         "",
         "xlicurve vdd 0 vref range trim0 trim1 trim2 trim3 trim4 licurve",
         "",
@@ -213,23 +214,23 @@ def read_trimmed(run_dir):
     return values["vref_a"], values["vref_b"], sweep_a, sweep_b
 
 
-def check_temperatures(log_text, count):
-    # Every analysis must start from the trim temperature, whatever the corner's .temp says.
+def check_temperatures(log_text, count, temp_c=TRIM_TEMP_C):
+    # Every analysis must start from the deck's own temperature, whatever the corner's .temp says.
     found = re.findall(r"Doing analysis at TEMP = (\S+)", log_text)
     if len(found) != count:
         raise SimulationError(f"log shows {len(found)} analyses, expected {count}")
-    wrong = [text for text in found if abs(float(text) - TRIM_TEMP_C) > 1e-9]
+    wrong = [text for text in found if abs(float(text) - temp_c) > 1e-9]
     if wrong:
-        raise SimulationError(f"analysis at {wrong[0]} C instead of {TRIM_TEMP_C} C")
+        raise SimulationError(f"analysis at {wrong[0]} C instead of {temp_c:g} C")
 
 
-def simulate(bench, name, text, results, analyses):
+def simulate(bench, name, text, results, analyses, temp_c=TRIM_TEMP_C):
     for result in results:
         (bench.run_dir / result).unlink(missing_ok=True)
     deck = bench.run_dir / f"{name}.spice"
     deck.write_text(text)
     log_text = run_ngspice(deck, bench.run_dir / f"{name}.log")
-    check_temperatures(log_text, analyses)
+    check_temperatures(log_text, analyses, temp_c)
 
 
 def search(bench):
