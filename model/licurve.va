@@ -55,7 +55,7 @@ module licurve(vdd, vss, vref, range, trim0, trim1, trim2, trim3, trim4);
     // LOGIC INPUTS
     parameter real v_switch = 0.02 from (0:inf);           // width of the smooth input threshold
 
-    // Q3 CURRENT EXPANSION
+    // INTERNAL
     real temp, x, vt, eg, eg0;
     real r_base, r_step, r_out;
     real i_core, ratio_a, ratio_b, ratio, i_c, i2;
