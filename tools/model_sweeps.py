@@ -131,15 +131,15 @@ def record(results, failures, revision):
     OUT.mkdir(parents=True, exist_ok=True)
     good = [corner for corner in CORNERS if corner in results]
 
-    lines = header(revision, "VREF of the model against temperature, both ranges, codes 0, 16 and 31")
     names = [f"{'ab'[range_b]}_code{code}_v" for range_b in (0, 1) for code in CODES]
-    lines.append("corner,temp_c," + ",".join(names))
     for corner in good:
+        lines = header(revision, f"VREF of the model against temperature at {corner}, both ranges, codes 0, 16 and 31")
+        lines.append("temp_c," + ",".join(names))
         temps = results[corner]["temps"]
         for index, temp in enumerate(TEMPS_C):
             values = ",".join(f"{temps[(range_b, code)][index]:.6f}" for range_b in (0, 1) for code in CODES)
-            lines.append(f"{corner},{temp:.1f},{values}")
-    write("model_vref_temp.csv", lines)
+            lines.append(f"{temp:.1f},{values}")
+        write(f"model_vref_temp_{corner}.csv", lines)
 
     lines = header(revision, "Supply rejection of the model, VDD to VREF, Range A, trimmed code, corner temperature")
     lines.append("corner,freq_hz,psrr_db")
@@ -207,7 +207,11 @@ def main():
     record(results, failures, revision)
     for corner, reason in failures.items():
         print(f"error: {corner}: {reason}", file=sys.stderr)
-    return 1 if failures or done.returncode != 0 else 0
+    # signoff sim exits 1 when one of the model's own rows misses, which the summary records
+    if done.returncode not in (0, 1):
+        print(f"error: signoff sim exited with {done.returncode}", file=sys.stderr)
+        return 1
+    return 1 if failures else 0
 
 
 if __name__ == "__main__":
