@@ -4,7 +4,7 @@ DRAWN := licurve_pnp licurve_rmatch licurve_inpair
 
 MODEL := build/licurve.osdi
 
-.PHONY: deps sim test model layout extracted layout-plots netlists divider-law trim-corners crossed curvature startup-codes long crossings model-sweeps
+.PHONY: deps sim test model layout extracted layout-plots netlists divider-law trim-corners crossed curvature startup-codes long crossings model-sweeps area
 
 # PYTHON PACKAGES
 deps:
@@ -39,6 +39,9 @@ extracted: layout
 
 layout-plots: layout
 	python3 tools/layout_plots.py
+
+area: layout
+	python3 tools/area_estimate.py
 
 # GENERATED NETLISTS
 netlists:
