@@ -20,6 +20,7 @@ LIMITS = ROOT / "signoff" / "licurve.limits.toml"
 RUN_ROOT = ROOT / "build" / "signoff" / "licurve.sim.model" / "spec" / "model"
 WORK = ROOT / "build" / "model_sweeps"
 OUT = ROOT / "doc" / "data"
+CARDS = ROOT / "model"
 
 CODES = (0, 16, 31)
 TEMPS_C = [round(-40.0 + 0.1 * k, 6) for k in range(1651)]
@@ -106,6 +107,7 @@ def run_corner(corner, osdi):
     temps = {(range_b, sweep_code): column(work / f"temp_{range_b}_{sweep_code}.txt", TEMPS_C)
              for range_b in (0, 1) for sweep_code in CODES}
     return {
+        "card": card,
         "code": code,
         "figures": figures,
         "compare": compare,
@@ -123,6 +125,12 @@ def box(temps, volts, low, high):
     return box_tc_ppm(np.asarray(temps)[pick], volts[pick])
 
 
+def card_lines(card, per_line=4):
+    words = card.spice().split()
+    entries = words[3:]
+    return [" ".join(words[:3])] + ["+ " + " ".join(entries[k:k + per_line]) for k in range(0, len(entries), per_line)]
+
+
 def write(name, lines):
     (OUT / name).write_text("\n".join(lines) + "\n")
 
@@ -130,6 +138,14 @@ def write(name, lines):
 def record(results, failures, revision):
     OUT.mkdir(parents=True, exist_ok=True)
     good = [corner for corner in CORNERS if corner in results]
+
+    for corner in good:
+        lines = [f"* Model card of Licurve at {corner}, fitted by the model bench to the transistors at that corner.",
+                 f"* Made by make model-sweeps (tools/model_sweeps.py) on commit {revision}. Load model/licurve.va",
+                 "* compiled by OpenVAF (make model) with pre_osdi, then place nNAME vdd vss vref range trim0 trim1",
+                 f"* trim2 trim3 trim4 {results[corner]['card'].spice().split()[1]}.",
+                 *card_lines(results[corner]["card"])]
+        (CARDS / f"licurve_{corner}.lib").write_text("\n".join(lines) + "\n")
 
     names = [f"{'ab'[range_b]}_code{code}_v" for range_b in (0, 1) for code in CODES]
     for corner in good:
