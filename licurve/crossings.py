@@ -28,7 +28,11 @@ BENCH_SWEEPS = {
     "divloop": RANGES,
     "headroom": None,
     "falsestate": RANGES,
-    "model": None,
+}
+# Benches left out of the crossings, each with its reason
+NOT_CROSSED = {
+    "model": "the model is fitted to the transistors and judged against them at the locked corners, and its "
+             "figures at a crossing would repeat the transistors' own",
 }
 DEFAULT_NOTE = Path("doc") / "crossings.rst"
 RUN_ROOT = Path("build") / "signoff" / "crossings"
@@ -92,7 +96,7 @@ def load_config(path, root=PROJECT_ROOT):
 
 def plan_runs(configs, cases=CASES, sweeps=BENCH_SWEEPS):
     for config in configs:
-        unplanned = [bench for bench in config.benches if bench not in sweeps]
+        unplanned = [bench for bench in config.benches if bench not in sweeps and bench not in NOT_CROSSED]
         if unplanned:
             raise CrossingError(f"{config.path}: bench {unplanned[0]} has no place in the crossings plan")
     runs = []

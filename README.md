@@ -12,8 +12,10 @@ trim picks the tap at 27 C in Range A, and Range B keeps that code.
 
 The three matched cells of the core (the pnp array, the matched resistors and the input pair) are
 drawn and extracted, and the whole-IP runs simulate their extracted netlists with the other cells'
-schematics. The Verilog-A model and the datasheet are not built yet; `signoff/pending` lists them
-with every figure not yet met.
+schematics. A Verilog-A model (`model/licurve.va`), compiled with OpenVAF, takes its parameters from
+transistor runs at each corner and agrees with the transistors within 0.13 mV across Range B.
+`doc/datasheet.rst` gives every figure with its source. `signoff/pending` lists every figure not
+yet met.
 
 ## Block diagram
 
@@ -54,6 +56,33 @@ One subcircuit per file in `blocks/`, each device with the reason for its size b
 | licurve_trim | base R_B of 136 units and a 1.072 um tail, tap string of 31 steps of 27 units, 5-level pfet_01v8_lvt tap mux and bit buffers |
 | licurve_startup | core kick on the gate line with a tail boost, a conduction sense that sinks a little current from B while Q1 is off, and the divider's kick, which opens once the divider runs |
 
+## Views
+
+| Cell | Schematic | Layout | DRC | LVS | Extracted netlist | Model |
+|---|---|---|---|---|---|---|
+| licurve | done | not drawn | not run | not run | none | done (`model/licurve.va`) |
+| licurve_pnp | done | done | done | done | done | none |
+| licurve_rmatch | done | done | done | done | done | none |
+| licurve_inpair | done | done | done | done | done | none |
+| licurve_amp | done | not drawn | not run | not run | none | none |
+| licurve_mirror | done | not drawn | not run | not run | none | none |
+| licurve_curv | done | not drawn | not run | not run | none | none |
+| licurve_trim | done | not drawn | not run | not run | none | none |
+| licurve_startup | done | not drawn | not run | not run | none | none |
+
+The model describes the whole reference, so it stands only on the top cell. The cells that are not
+drawn are simulated from their schematics, with estimated wire loads between the cells.
+
+## Model
+
+`model/licurve.va` is one Verilog-A module with the top cell's ports, compiled by `make model` into
+`build/licurve.osdi`. The model bench (`python3 -m licurve.model`, bench `model` in
+`signoff/licurve.toml`) fits it at each corner from transistor runs of the same corner, the ladder
+block alone and the whole circuit in both ranges, and compares it with a Range B sweep of the
+transistors at the trimmed code. `make model-sweeps` runs that bench at the three corners, writes
+the fitted cards to `model/licurve_CORNER.lib` and the long sweeps (0.1 C steps, 10 Hz to 100 MHz,
+1 Hz to 10 MHz, 1.6 to 2.0 V) to `doc/data/`.
+
 ## Layout
 
 `tools/layout.py` draws the three matched cells with klayout.db, reading the kit's fixed pnp cell
@@ -78,12 +107,14 @@ configuration; the figures are from the extracted cells). The plots are drawn fr
 ## Results
 
 Whole IP with the three drawn cells simulated from their extracted netlists (capacitance only) and
-the other cells from their schematics. The licurve rows come from `make test` on commit d31213e
+the other cells from their schematics. The transistor rows come from `make test` on commit d31213e
 (its `signoff run signoff/licurve.toml`). The crossed rows come from `signoff run
 signoff/crossed.toml` and the false-state rows from `signoff sim` of that bench, both on the
-commit after it, which changed only the false-state bench. The trim rows come
-from the trim search at each corner and supply, and the mismatch rows from 20 fixed seeds at each
-of tt, slow_cold and fast_hot.
+commit after it, which changed only the false-state bench. No circuit or bench deck has changed
+since. The trim rows come from the trim search at each corner and supply, and the mismatch rows
+from 20 fixed seeds at each of tt, slow_cold and fast_hot. The model rows come from the model bench
+at each corner through `make model-sweeps` (`doc/data/model_summary.csv` names its commit). The
+datasheet carries the same figures.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
@@ -100,7 +131,7 @@ of tt, slow_cold and fast_hot.
 | Phase margin, both ranges | 50 deg | 53.3 to 78.8 deg | three corners | met |
 | Start-up after a 10 us ramp, both ranges | 20 us | 4.5 to 11.4 us | three corners | met |
 | Supply current | 60 uA | 49.1 uA | tt | met |
-| Model agreement | 1.5 mV | not built | | pending |
+| Model agreement, Range B (model bench) | 1.5 mV | 0.12 to 0.13 mV | three corners | met |
 | Range A, mismatch run (project) | 20 ppm/C | 0.5 to 49.9 ppm/C, 18 of 60 over | three corners | missed |
 | Range B, mismatch run (project) | 40 ppm/C | 2.9 to 59.5 ppm/C, 4 of 60 over | three corners | missed |
 | Range A, crossed corners (project) | 20 ppm/C | 3.1 to 18.1 ppm/C | ss low R, ff high R, both supplies | met |
@@ -110,6 +141,10 @@ of tt, slow_cold and fast_hot.
 | False state, -1 mV offset, clamp released (project) | 1.15 to 1.25 V | 1.178 to 1.214 V | five corners, both ranges | met |
 | Supply rejection, ff at 125 C and 1.71 V (project) | 40 dB | 40.0 dB | | met |
 | Headroom margins, die that needs code 0 (project) | 50 or 100 mV over VDS,sat | 61 mV (tail) to 259 mV | ff at 125 C and 1.71 V | met |
+| Model, Range A box TC (project) | 20 ppm/C | 2.8 to 23.9 ppm/C | fast_hot misses | missed |
+| Model, Range B box TC (project) | 40 ppm/C | 5.4 to 36.5 ppm/C | three corners | met |
+| Model, output noise at 10 kHz (project) | 450 nV/rtHz | 348 to 413 nV/rtHz | three corners | met |
+| Model, supply rejection at 10 kHz (project) | 40 dB | 42.9 to 44.1 dB | three corners | met |
 
 At fast_hot the input pair leads the output noise (about 220 nV/rtHz each at VREF, much of it
 thermal at 10 kHz), followed by the core and output mirror units and the turnaround (`.noise`
@@ -120,8 +155,8 @@ contributions on the schematic, design notes).
 
 ## Tools
 
-The project needs ngspice 45, Python 3.11 with KLayout's Python module, the SKY130 kit under
-`$PDK_ROOT`, Magic and netgen, and `signoff`, the sign-off command installed on the machine.
+The project needs ngspice 45, OpenVAF, Python 3.11 with KLayout's Python module, the SKY130 kit
+under `$PDK_ROOT`, Magic and netgen, and `signoff`, the sign-off command installed on the machine.
 `make sim` and `make test` install NumPy and pytest from PyPI first, then draw the layouts and
 extract them. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that all that failed is on the pending list.
@@ -138,7 +173,10 @@ Longer runs, outside CI:
 | Target | Runs |
 |---|---|
 | `make long` | the trim search at every corner without mismatch, the crossed corners, the curvature runs and the start-up at slow_cold with codes 0 and 31 |
-| `make crossings` | every bench once at slow_cold, ff at 125 C and 1.71 V, ss with low resistance and ff with high resistance, written to `doc/crossings.rst` |
+| `make crossings` | every bench but the model bench once at slow_cold, ff at 125 C and 1.71 V, ss with low resistance and ff with high resistance, written to `doc/crossings.rst` |
 | `make divider-law` | the divider bench at five corners and the circuit sweeps that the sizing reads, written to `tests/cases/` (17 minutes on one core) |
 | `make netlists` | the generated resistor and ladder netlists |
 | `make layout-plots` | the layout plots in `doc/` |
+| `make model` | the Verilog-A model, compiled into `build/licurve.osdi` (also part of `make test`) |
+| `make model-sweeps` | the model bench at the three corners, the fitted cards and the model's long sweeps in `doc/data/` (about 5 minutes on 3 cores) |
+| `make area` | the area of the drawn cells and an estimate for the others |
