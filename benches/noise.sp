@@ -22,6 +22,8 @@ cload vref 0 5p
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 
 * OPERATING POINT
 op
@@ -34,8 +36,9 @@ end
 
 * OUTPUT NOISE
 * The default sparse solver stays on here because KLU breaks the noise analysis.
-noise v(vref) vsup dec 20 100 1meg
+noise v(vref) vsup dec 20 10 10meg
 setplot noise1
+wrdata noise.txt onoise_spectrum
 let vn_density = -1
 let k = 0
 while k < length(frequency) - 1

@@ -22,6 +22,8 @@ cload vref 0 5p
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save vref vsupply xdut.a xdut.b
 
 * OPERATING POINT
@@ -35,6 +37,8 @@ end
 
 * SUPPLY TO VREF
 ac dec 20 10 100meg
+let rejection_db = vdb(vsupply) - vdb(vref)
+wrdata psrr.txt rejection_db
 let vref_db = 1e9
 let input_db = 1e9
 meas ac vref_db find vdb(vref) at=10k

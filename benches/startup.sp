@@ -23,7 +23,9 @@ cload vref 0 5p
 
 .control
 set num_threads=1
-save vref xdut.a xdut.b
+set wr_singlescale
+set wr_vecnames
+save vref vdd xdut.a xdut.b
 
 * FINAL VALUE FROM THE OPERATING POINT
 op
@@ -38,6 +40,7 @@ end
 * RAMP FROM DISCHARGED NODES
 * uic starts every node and capacitor at 0 V, so the start-up circuit must bring the core up.
 tran 20n 60u 0 50n uic
+wrdata startup.txt v(vref) v(vdd)
 let band = 0.01*op1.vref_op
 let last = length(time) - 1
 if abs(v(vref)[last] - op1.vref_op) > band
