@@ -2,11 +2,11 @@ CONFIG := signoff/licurve.toml
 CROSSED := signoff/crossed.toml
 DRAWN := licurve_pnp licurve_rmatch licurve_inpair
 
-.PHONY: deps sim test layout extracted layout-plots netlists divider-law trim-corners crossed curvature startup-codes long crossings
+.PHONY: deps sim test layout extracted layout-plots netlists divider-law trim-corners crossed curvature startup-codes long crossings datasheet-data datasheet-plots
 
 # PYTHON PACKAGES
 deps:
-	python3 -m pip install --quiet --disable-pip-version-check numpy pytest
+	python3 -m pip install --quiet --disable-pip-version-check numpy pytest matplotlib
 
 # MAIN JOB
 sim: deps extracted
@@ -57,3 +57,10 @@ long: trim-corners crossed curvature startup-codes
 # CROSSINGS
 crossings: extracted
 	python3 -m licurve.crossings
+
+# DATASHEET CURVES
+datasheet-data: extracted
+	python3 tools/datasheet_data.py
+
+datasheet-plots:
+	python3 tools/datasheet_plots.py
