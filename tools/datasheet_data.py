@@ -50,14 +50,14 @@ def sim_command(bench, runs_dir):
             "--out", str(runs_dir / bench)]
 
 
-def run_signoff(bench, runs_dir):
+def run_signoff(bench, runs_dir, commit):
     command = sim_command(bench, runs_dir)
     print(" ".join(command), flush=True)
     result = subprocess.run(command, cwd=ROOT, stdin=subprocess.DEVNULL, capture_output=True, text=True)
     output = result.stdout + result.stderr
     sys.stdout.write(output)
-    (runs_dir / f"{bench}.log").write_text(output + f"exit status {result.returncode}\n")
-    return output, result.returncode
+    (runs_dir / f"{bench}.log").write_text(output + f"exit status {result.returncode} on commit {commit}\n")
+    return output, result.returncode, commit
 
 
 def saved_signoff(bench, runs_dir):
@@ -65,10 +65,10 @@ def saved_signoff(bench, runs_dir):
     if not path.is_file():
         raise SimulationError(f"no saved signoff output at {path}")
     text = path.read_text()
-    match = re.search(r"^exit status (-?\d+)\n\Z", text, flags=re.M)
+    match = re.search(r"^exit status (-?\d+) on commit (\S+)\n\Z", text, flags=re.M)
     if match is None:
-        raise SimulationError(f"{path} does not end with the exit status")
-    return text[:match.start()], int(match.group(1))
+        raise SimulationError(f"{path} does not end with the exit status and commit")
+    return text[:match.start()], int(match.group(1)), match.group(2)
 
 
 # SIGNOFF OUTPUT
@@ -93,6 +93,19 @@ def figures_of(text):
         except ValueError:
             return None
     return figures
+
+
+def missed_rows(output):
+    return list(dict.fromkeys(re.findall(r"^row (\w+), missed", output, flags=re.M)))
+
+
+def signoff_failures(output, status, bench):
+    # A missed row also makes signoff exit with 1, which is no failure of the run itself
+    failures = [f"{bench} {place}: {text}" for place, text in run_lines(output, bench).items()
+                if figures_of(text) is None]
+    if status != 0 and not failures and not missed_rows(output):
+        failures.append(f"{bench}: signoff sim exited with status {status}, though every run gave figures")
+    return failures
 
 
 def check_source(output):
@@ -222,22 +235,26 @@ class Collector:
     def __init__(self, runs_dir, simulate):
         self.runs_dir = runs_dir
         self.simulate = simulate
-        self.commit = commit_name()
+        self.commit = commit_name() if simulate else None
         self.failures = {}
+        self.notes = {}
+        self.commits = {}
 
     def bench(self, bench):
         failures = self.failures.setdefault(bench, [])
         try:
             if self.simulate:
-                output, status = run_signoff(bench, self.runs_dir)
+                output, status, self.commits[bench] = run_signoff(bench, self.runs_dir, self.commit)
             else:
-                output, status = saved_signoff(bench, self.runs_dir)
+                output, status, self.commits[bench] = saved_signoff(bench, self.runs_dir)
             check_source(output)
         except (SimulationError, OSError) as error:
             failures.append(f"{bench}: {error}")
             return {}
-        if status != 0:
-            failures.append(f"{bench}: signoff sim exited with status {status}")
+        failures += signoff_failures(output, status, bench)
+        missed = missed_rows(output)
+        if missed:
+            self.notes[bench] = [f"rows missed in this run: {', '.join(missed)} (signoff sim exit status {status})"]
         return run_lines(output, bench)
 
     def read(self, bench, lines, place, reader):
@@ -245,15 +262,16 @@ class Collector:
             figures, folder = checked_run(lines, self.runs_dir, bench, place)
             return reader(figures, folder)
         except (SimulationError, ValueError, OSError) as error:
-            self.failures[bench].append(f"{bench} {place}: {error}")
-            print(f"error: {bench} {place}: {error}", file=sys.stderr)
+            failure = f"{bench} {place}: {error}"
+            if failure not in self.failures[bench]:
+                self.failures[bench].append(failure)
             return None
 
     def header(self, bench):
         return ["command: make datasheet-data",
                 "run: " + " ".join(sim_command(bench, self.runs_dir)),
-                f"commit: {self.commit}",
-                f"source: {SOURCE}"]
+                f"commit: {self.commits.get(bench, 'unknown')}",
+                f"source: {SOURCE}", *self.notes.get(bench, [])]
 
 
 # TABLES
