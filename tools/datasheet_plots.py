@@ -43,9 +43,6 @@ class Table:
             raise ValueError(f"{self.path}: no rows with {match}")
         return [float(value) for value in values]
 
-    def distinct(self, name):
-        return list(dict.fromkeys(row[name] for row in self.rows))
-
 
 def read_table(path):
     if not path.is_file():
@@ -87,8 +84,6 @@ def footnote(sets):
         lines.append(table.notes["source"] if len(sets) == 1 else f"{curve_set.label}, {table.notes['source']}")
         lines.append(f"{table.notes['command']} on commit {table.notes['commit']}")
     return "\n".join(lines)
-
-
 
 
 def save(figure, path, sets):
