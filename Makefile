@@ -4,11 +4,11 @@ DRAWN := licurve_pnp licurve_rmatch licurve_inpair
 
 MODEL := build/licurve.osdi
 
-.PHONY: deps sim test model layout extracted layout-plots netlists divider-law trim-corners crossed curvature startup-codes long crossings model-sweeps area
+.PHONY: deps sim test model layout extracted layout-plots netlists divider-law trim-corners crossed curvature startup-codes long crossings model-sweeps area datasheet-data datasheet-plots
 
 # PYTHON PACKAGES
 deps:
-	python3 -m pip install --quiet --disable-pip-version-check numpy pytest
+	python3 -m pip install --quiet --disable-pip-version-check numpy pytest matplotlib
 
 # MAIN JOB
 sim: deps extracted
@@ -72,3 +72,10 @@ model-sweeps: extracted model
 # CROSSINGS
 crossings: extracted
 	python3 -m licurve.crossings
+
+# DATASHEET CURVES
+datasheet-data: extracted
+	python3 tools/datasheet_data.py
+
+datasheet-plots:
+	python3 tools/datasheet_plots.py
