@@ -28,6 +28,9 @@ class CurveSet:
 CURVE_SETS = [
     CurveSet("transistor", "transistor level", "-"),
 ]
+# The model's files hold other columns, so its curves are drawn by their own lines of each plot
+MODEL_SET = CurveSet("model", "model", "--")
+MODEL_LINE = MODEL_SET.line
 
 
 # TABLES
@@ -138,10 +141,16 @@ def noise(data_dir, path):
     for curve_set, table in sets:
         for corner, colour in CORNERS.items():
             axis.loglog(table.column("freq_hz", corner=corner), table.column("noise_nv_rthz", corner=corner),
-                        curve_set.line, color=colour, label=label(curve_set, corner))
+                        curve_set.line, color=colour, label=f"{corner}, transistors")
+    model = read_table(data_dir / "model_noise.csv")
+    for corner, colour in CORNERS.items():
+        axis.loglog(model.column("freq_hz", corner=corner, source="model"),
+                    model.column("noise_nv", corner=corner, source="model"), MODEL_LINE, color=colour,
+                    label=f"{corner}, model")
+    sets = sets + [(MODEL_SET, model)]
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("VREF noise (nV/rtHz)")
-    axis.set_title("Output noise, Range A, code 16, 5 pF load", fontsize=9)
+    axis.set_title("Output noise, Range A, 5 pF load (transistors code 16, model trimmed code)", fontsize=9)
     axis.grid(alpha=0.3, which="both")
     axis.legend(fontsize=7)
     save(figure, path, sets)
@@ -153,10 +162,15 @@ def psrr(data_dir, path):
     for curve_set, table in sets:
         for corner, colour in CORNERS.items():
             axis.semilogx(table.column("freq_hz", corner=corner), table.column("rejection_db", corner=corner),
-                          curve_set.line, color=colour, label=label(curve_set, corner))
+                          curve_set.line, color=colour, label=f"{corner}, transistors")
+    model = read_table(data_dir / "model_psrr.csv")
+    for corner, colour in CORNERS.items():
+        axis.semilogx(model.column("freq_hz", corner=corner), model.column("psrr_db", corner=corner), MODEL_LINE,
+                      color=colour, label=f"{corner}, model")
+    sets = sets + [(MODEL_SET, model)]
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("supply rejection (dB)")
-    axis.set_title("Supply to VREF, Range A, code 16, 5 pF load", fontsize=9)
+    axis.set_title("Supply to VREF, Range A, 5 pF load (transistors code 16, model trimmed code)", fontsize=9)
     axis.grid(alpha=0.3, which="both")
     axis.legend(fontsize=7)
     save(figure, path, sets)
@@ -181,12 +195,37 @@ def startup(data_dir, path):
     save(figure, path, sets)
 
 
+def model_agreement(data_dir, path):
+    table = read_table(data_dir / "model_compare.csv")
+    figure, axes = plt.subplots(1, 2, figsize=SIZE_IN)
+    for corner, colour in CORNERS.items():
+        temps = table.column("temp_c", corner=corner)
+        transistors = table.column("transistors_v", corner=corner)
+        model = table.column("model_v", corner=corner)
+        axes[0].plot(temps, transistors, "o", markersize=3, color=colour, label=f"{corner}, transistors")
+        axes[0].plot(temps, model, MODEL_LINE, color=colour, label=f"{corner}, model")
+        axes[1].plot(temps, [(b - a) * 1e3 for a, b in zip(transistors, model)], "-", marker=".", color=colour,
+                     label=corner)
+    axes[0].set_title("Range B at the trimmed code", fontsize=9)
+    axes[0].set_ylabel("VREF (V)")
+    axes[0].ticklabel_format(axis="y", useOffset=False)
+    axes[1].set_title("model less transistors", fontsize=9)
+    axes[1].set_ylabel("error (mV)")
+    for axis in axes:
+        axis.set_xlabel("temperature (C)")
+        axis.grid(alpha=0.3)
+    axes[0].legend(fontsize=6)
+    axes[1].legend(fontsize=7)
+    save(figure, path, [(MODEL_SET, table)])
+
+
 PLOTS = {
     "datasheet_vref_temp.png": vref_temp,
     "datasheet_trim.png": trim,
     "datasheet_noise.png": noise,
     "datasheet_psrr.png": psrr,
     "datasheet_startup.png": startup,
+    "datasheet_model.png": model_agreement,
 }
 
 

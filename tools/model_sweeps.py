@@ -49,14 +49,17 @@ def commit():
     return head.stdout.strip() + ("-dirty" if dirty.stdout.strip() else "")
 
 
-def header(revision, what):
-    return [
-        f"# {what}",
-        f"# Made by make model-sweeps (tools/model_sweeps.py) on commit {revision}.",
-        "# Model: model/licurve.va with the parameters that the model bench fitted at each corner",
-        f"# (signoff sim {CONFIG} model --corner {','.join(CORNERS)}). Its transistor runs simulate",
-        "# licurve_pnp, licurve_rmatch and licurve_inpair extracted (capacitance only) and the other cells' schematics.",
+def header(revision, what, failures=()):
+    # Same comment keys as the transistor curves of make datasheet-data, so that one reader serves both
+    lines = [
+        f"# content: {what}",
+        "# command: make model-sweeps",
+        f"# run: signoff sim {CONFIG} model --corner {','.join(CORNERS)} -j 3, then ngspice on model/licurve.va "
+        "with each corner's fitted card",
+        f"# commit: {revision}",
+        "# source: Verilog-A model fitted at each corner to the transistors (drawn cells extracted, others schematic)",
     ]
+    return lines + [f"# failed: {corner}: {reason}" for corner, reason in failures]
 
 
 # MODEL RUNS
@@ -138,6 +141,7 @@ def write(name, lines):
 def record(results, failures, revision):
     OUT.mkdir(parents=True, exist_ok=True)
     good = [corner for corner in CORNERS if corner in results]
+    failed = sorted(failures.items())
 
     for corner in good:
         lines = [f"* Model card of Licurve at {corner}, fitted by the model bench to the transistors at that corner.",
@@ -149,7 +153,8 @@ def record(results, failures, revision):
 
     names = [f"{'ab'[range_b]}_code{code}_v" for range_b in (0, 1) for code in CODES]
     for corner in good:
-        lines = header(revision, f"VREF of the model against temperature at {corner}, both ranges, codes 0, 16 and 31")
+        lines = header(revision, f"VREF of the model against temperature at {corner}, both ranges, codes 0, 16 "
+                                 "and 31", failed)
         lines.append("temp_c," + ",".join(names))
         temps = results[corner]["temps"]
         for index, temp in enumerate(TEMPS_C):
@@ -157,14 +162,15 @@ def record(results, failures, revision):
             lines.append(f"{temp:.1f},{values}")
         write(f"model_vref_temp_{corner}.csv", lines)
 
-    lines = header(revision, "Supply rejection of the model, VDD to VREF, Range A, trimmed code, corner temperature")
+    lines = header(revision, "Supply rejection of the model, VDD to VREF, Range A, trimmed code, corner "
+                             "temperature", failed)
     lines.append("corner,freq_hz,psrr_db")
     for corner in good:
         lines += [f"{corner},{freq:.6g},{value:.3f}" for freq, value in zip(FREQS_HZ, results[corner]["psrr"])]
     write("model_psrr.csv", lines)
 
     lines = header(revision, "Output noise, Range A, trimmed code, corner temperature; the transistors' own "
-                             ".noise from the model bench stands beside the model from 1 to 100 kHz")
+                             ".noise from the model bench stands beside the model from 1 to 100 kHz", failed)
     lines.append("corner,source,freq_hz,noise_nv")
     for corner in good:
         lines += [f"{corner},model,{freq:.6g},{value * 1e9:.2f}"
@@ -173,13 +179,13 @@ def record(results, failures, revision):
                   for freq, value in zip(NOISE_FREQS_HZ, results[corner]["transistor_noise"])]
     write("model_noise.csv", lines)
 
-    lines = header(revision, "VREF of the model against supply, Range A, trimmed code, corner temperature")
+    lines = header(revision, "VREF of the model against supply, Range A, trimmed code, corner temperature", failed)
     lines.append("corner,vdd_v,vref_v")
     for corner in good:
         lines += [f"{corner},{vdd:.2f},{value:.6f}" for vdd, value in zip(SUPPLY_V, results[corner]["supply"])]
     write("model_supply.csv", lines)
 
-    lines = header(revision, "Range B at the trimmed code, transistors and model, from the model bench")
+    lines = header(revision, "Range B at the trimmed code, transistors and model, from the model bench", failed)
     lines.append("corner,temp_c,transistors_v,model_v")
     for corner in good:
         compare = results[corner]["compare"]
@@ -187,7 +193,7 @@ def record(results, failures, revision):
     write("model_compare.csv", lines)
 
     lines = header(revision, "Box TC of the model for each range and code, and the model bench's figures; "
-                             "a corner that failed says why")
+                             "a corner that failed says why", failed)
     lines.append("corner,status,code,vref_err_mv,tc_a_ppm,tc_b_ppm,vn_10k_nv,psrr_10k_db,idd_ua,"
                  + ",".join(f"box_{'ab'[range_b]}_code{code}_ppm" for range_b in (0, 1) for code in CODES))
     for corner in CORNERS:
