@@ -689,3 +689,49 @@ resistance. Weak dividers spread little but no longer correct the curvature. The
 (w=0.45, l=1.9) keeps the best spread over the three locked corners (2.3 mV), so it stays, and the
 rows stay on the pending list. A divider whose exponent and ratio do not follow beta times R is
 needed; the sweep does not reach one.
+
+Verilog-A model
+---------------
+
+The model writes VREF as VBE3 + R_B I2 + R_k(code) I_C, with every parameter taken at the corner
+it serves. The model bench runs, in this order, the code search of the trim bench at 27 C, one deck
+with the ladder block beside the whole circuit at the trimmed code (Range A and Range B on a 15 C
+grid, then Range B on the midway points), and one deck at the corner's temperature for the line
+sensitivity, the supply gain at 10 kHz, the output resistance at 1 kHz and the noise from 1 to
+100 kHz. The currents come from the ladder's own voltages divided by the ladder block's resistances,
+so no current probe is added to the circuit. A fit that misses its own points by more than 0.3 mV
+in VREF or 0.5 mV in VBE3 stops the bench.
+
+The largest error against the transistors is 0.12 to 0.13 mV at the three corners, always at
+-40 C, and the fit itself misses by 0.13 to 0.15 mV there. It is the VBE3 expansion with the
+specification's EG(T) against the kit's pnp, whose EG is constant. With three constants (VBE3 at
+t0, eta and the EG offset) the fit cannot follow both ends of the range at once.
+
+Comparison sweep too slow
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first model bench swept the parameters on a 5 C grid in both ranges and compared on a 2.5 C
+grid, 135 points of the whole circuit, and took 8.5 minutes at tt on one core. Each point of a
+temperature sweep costs 2 to 4 s with the kit's models. The parameter grid is now 15 C (12 points a
+range) and the comparison adds only the 11 points midway between them, so the bench takes 2.5
+minutes and half of the compared points were never fitted. The agreement did not change (0.12 mV at
+tt on both grids).
+
+Noise fit with the output pole divided out
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first noise fit treated the whole spectrum as a source behind the output resistance and the
+5 pF load, and divided the pole out before fitting white and 1/f noise. At slow_cold the fit then
+missed the 100 kHz point by 12.6% and the bench stopped. The output impedance does fall to 0.74 of
+its low-frequency value at 100 kHz there, but the noise does not, because much of it near 100 kHz
+comes from the upper taps and the mux, which sit after most of the output resistance. The fit now
+takes the spectrum as seen at VREF, and misses no point between 1 and 100 kHz by more than 2%.
+
+Planted fault on the model's rows
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The fault ``four_output_units`` draws the output branch with four mirror units, as in the core
+branches. In a scratch copy with the patch applied, the model bench at tt read code 31, 46.9 ppm/C
+in Range A and 57.9 ppm/C in Range B on the model, while the model still agreed with the transistors
+within 0.12 mV. The row ``model_tc_b`` catches it, since ``model_tc_a`` already misses at
+fast_hot without the fault.

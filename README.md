@@ -157,8 +157,8 @@ contributions on the schematic, design notes).
 
 The project needs ngspice 45, OpenVAF, Python 3.11 with KLayout's Python module, the SKY130 kit
 under `$PDK_ROOT`, Magic and netgen, and `signoff`, the sign-off command installed on the machine.
-`make sim` and `make test` install NumPy and pytest from PyPI first, then draw the layouts and
-extract them. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed
+`make sim` and `make test` install NumPy, pytest and matplotlib from PyPI first, then draw the
+layouts and extract them, and `make test` compiles the model. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that all that failed is on the pending list.
 
 ## Use
@@ -180,3 +180,5 @@ Longer runs, outside CI:
 | `make model` | the Verilog-A model, compiled into `build/licurve.osdi` (also part of `make test`) |
 | `make model-sweeps` | the model bench at the three corners, the fitted cards and the model's long sweeps in `doc/data/` (about 5 minutes on 3 cores) |
 | `make area` | the area of the drawn cells and an estimate for the others |
+| `make datasheet-data` | the trim, noise, supply rejection and start-up benches on the transistors at the three corners, their curves written to `doc/data/` (about 16 minutes on 2 cores) |
+| `make datasheet-plots` | the datasheet's plots in `doc/`, from `doc/data/` alone |
