@@ -134,16 +134,7 @@ def model_deck_text(osdi, card, vdd, code, temp_c, control_lines, title="licurve
         "",
         f"nlicurve vdd 0 vref range trim0 trim1 trim2 trim3 trim4 {CARD_NAME}",
         "",
-        ".control",
-        f"pre_osdi {osdi}",
-        "set num_threads=1",
-        "set numdgt=12",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option reltol=1e-6",
-        *control_lines,
-        ".endc",
-        ".end",
+        *trim.control_block(control_lines, [f"pre_osdi {osdi}"]),
     ]
     return "\n".join(lines) + "\n"
 

@@ -97,17 +97,14 @@ def deck_text(bench, control_lines, temp_c=TRIM_TEMP_C, extra_lines=(), supply_a
         "",
         "xlicurve vdd 0 vref range trim0 trim1 trim2 trim3 trim4 licurve",
         "",
-        ".control",
-        "set num_threads=1",
-        "set numdgt=12",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option reltol=1e-6",
-        *control_lines,
-        ".endc",
-        ".end",
+        *control_block(control_lines),
     ]
     return "\n".join(lines) + "\n"
+
+
+def control_block(control_lines, first_lines=()):
+    return [".control", *first_lines, "set num_threads=1", "set numdgt=12", "set wr_singlescale", "set wr_vecnames",
+            "option reltol=1e-6", *control_lines, ".endc", ".end"]
 
 
 def core_state_lines(suffix, redirect, path):

@@ -135,45 +135,35 @@ def trim(data_dir, path):
     save(figure, path, sets)
 
 
-def noise(data_dir, path):
-    sets = tables("noise", data_dir)
+def spectrum(data_dir, path, name, column, model_column, ylabel, title, draw, model_match=None):
+    sets = tables(name, data_dir)
     figure, axis = plt.subplots(figsize=SIZE_IN)
+    plot = getattr(axis, draw)
     for curve_set, table in sets:
         for corner, colour in CORNERS.items():
-            axis.loglog(table.column("freq_hz", corner=corner), table.column("noise_nv_rthz", corner=corner),
-                        curve_set.line, color=colour, label=f"{corner}, transistors")
-    model = read_table(data_dir / "model_noise.csv")
+            plot(table.column("freq_hz", corner=corner), table.column(column, corner=corner), curve_set.line,
+                 color=colour, label=f"{corner}, transistors")
+    model = read_table(data_dir / f"model_{name}.csv")
     for corner, colour in CORNERS.items():
-        axis.loglog(model.column("freq_hz", corner=corner, source="model"),
-                    model.column("noise_nv", corner=corner, source="model"), MODEL_LINE, color=colour,
-                    label=f"{corner}, model")
-    sets = sets + [(MODEL_SET, model)]
+        match = dict(model_match or {}, corner=corner)
+        plot(model.column("freq_hz", **match), model.column(model_column, **match), MODEL_LINE, color=colour,
+             label=f"{corner}, model")
     axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("VREF noise (nV/rtHz)")
-    axis.set_title("Output noise, Range A, 5 pF load (transistors code 16, model trimmed code)", fontsize=9)
+    axis.set_ylabel(ylabel)
+    axis.set_title(f"{title}, Range A, 5 pF load (transistors code 16, model trimmed code)", fontsize=9)
     axis.grid(alpha=0.3, which="both")
     axis.legend(fontsize=7)
-    save(figure, path, sets)
+    save(figure, path, sets + [(MODEL_SET, model)])
+
+
+def noise(data_dir, path):
+    spectrum(data_dir, path, "noise", "noise_nv_rthz", "noise_nv", "VREF noise (nV/rtHz)", "Output noise", "loglog",
+             {"source": "model"})
 
 
 def psrr(data_dir, path):
-    sets = tables("psrr", data_dir)
-    figure, axis = plt.subplots(figsize=SIZE_IN)
-    for curve_set, table in sets:
-        for corner, colour in CORNERS.items():
-            axis.semilogx(table.column("freq_hz", corner=corner), table.column("rejection_db", corner=corner),
-                          curve_set.line, color=colour, label=f"{corner}, transistors")
-    model = read_table(data_dir / "model_psrr.csv")
-    for corner, colour in CORNERS.items():
-        axis.semilogx(model.column("freq_hz", corner=corner), model.column("psrr_db", corner=corner), MODEL_LINE,
-                      color=colour, label=f"{corner}, model")
-    sets = sets + [(MODEL_SET, model)]
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("supply rejection (dB)")
-    axis.set_title("Supply to VREF, Range A, 5 pF load (transistors code 16, model trimmed code)", fontsize=9)
-    axis.grid(alpha=0.3, which="both")
-    axis.legend(fontsize=7)
-    save(figure, path, sets)
+    spectrum(data_dir, path, "psrr", "rejection_db", "psrr_db", "supply rejection (dB)", "Supply to VREF",
+             "semilogx")
 
 
 def startup(data_dir, path):
