@@ -1,5 +1,5 @@
 * Model card of Licurve at slow_cold, fitted by the model bench to the transistors at that corner.
-* Made by make model-sweeps (tools/model_sweeps.py) on commit d801a1b-dirty. Load model/licurve.va
+* Made by make model-sweeps (tools/model_sweeps.py) on commit df6f4eb. Load model/licurve.va
 * compiled by OpenVAF (make model) with pre_osdi, then place nNAME vdd vss vref range trim0 trim1
 * trim2 trim3 trim4 licurve_fit.
 .model licurve_fit licurve
