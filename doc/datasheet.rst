@@ -215,8 +215,8 @@ every parameter from runs of the transistors at the same corner: the ladder bloc
 the tap step against temperature, the whole circuit at its trimmed code in both ranges on a 15 C
 grid for VBE3, the core share and I_C, and the whole circuit at the corner's temperature for the
 line sensitivity, the supply gain at 10 kHz, the output resistance and the noise from 1 to 100 kHz.
-It then compares the model with a transistor sweep of Range B on a 7.5 C grid, half of whose points
-were never fitted.
+It then compares the model with the transistors across Range B on a 7.5 C grid, 11 of whose 23
+points were never fitted.
 
 ============ ====== ========================= ============= ============= =========== ==========
 Corner       Code   Worst error, Range B      Model TC A    Model TC B    Noise 10k   PSRR 10k

@@ -703,19 +703,19 @@ so no current probe is added to the circuit. A fit that misses its own points by
 in VREF or 0.5 mV in VBE3 stops the bench.
 
 The largest error against the transistors is 0.12 to 0.13 mV at the three corners, always at
--40 C, and the fit itself misses by 0.13 to 0.15 mV there. It is the VBE3 expansion with the
-specification's EG(T) against the kit's pnp, whose EG is constant. With three constants (VBE3 at
-t0, eta and the EG offset) the fit cannot follow both ends of the range at once.
+-40 C, and the fit misses its own points by up to 0.13 to 0.15 mV. The error has the shape of a
+cubic in T at every corner (the model plot of the datasheet). We attribute it to the VBE3 expansion,
+which holds the specification's EG(T) with three constants (VBE3 at t0, eta and the EG offset)
+against the kit's pnp, whose EG is constant.
 
 Comparison sweep too slow
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The first model bench swept the parameters on a 5 C grid in both ranges and compared on a 2.5 C
-grid, 135 points of the whole circuit, and took 8.5 minutes at tt on one core. Each point of a
-temperature sweep costs 2 to 4 s with the kit's models. The parameter grid is now 15 C (12 points a
-range) and the comparison adds only the 11 points midway between them, so the bench takes 2.5
-minutes and half of the compared points were never fitted. The agreement did not change (0.12 mV at
-tt on both grids).
+grid, 135 points of the whole circuit. Its sweeps alone took 8 minutes at tt on one core, because
+each point of a temperature sweep costs 2 to 4 s with the kit's models. The parameter grid is now
+15 C (12 points a range) and the comparison adds only the 11 points midway between them, so the
+whole bench takes 2.5 minutes and 11 of the 23 compared points were never fitted.
 
 Noise fit with the output pole divided out
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -71,35 +71,46 @@ def relative_quadratic(value0, c1, c2, temps_k, t0=T0_K):
 
 
 # NOISE
-def fit_noise(freqs_hz, density):
-    """White and flicker power at VREF, S = white + flicker / f."""
-    freqs, volts = _checked(freqs_hz, density, 3)
+def output_pole_hz(r_out, c_load):
+    return 1.0 / (2.0 * math.pi * r_out * c_load)
+
+
+def noise_shape(freqs_hz, pole_hz):
+    """Columns of the fit: white, 1/f and f^2 power, each behind the output pole."""
+    freqs = np.asarray(freqs_hz, dtype=float)
+    behind = 1.0 / (1.0 + (freqs / pole_hz) ** 2)
+    return np.column_stack([behind, behind / freqs, behind * freqs**2])
+
+
+def fit_noise(freqs_hz, density, pole_hz):
+    """Powers of S = (white + flicker / f + rise f^2) / (1 + (f / pole)^2) at VREF."""
+    freqs, volts = _checked(freqs_hz, density, 4)
     if np.any(freqs <= 0) or np.any(volts <= 0):
         raise FitError("noise fit needs positive frequencies and densities")
     power = volts**2
-    columns = [np.ones_like(freqs), 1.0 / freqs]
-
     # Relative least squares, so that each decade weighs the same
-    def solve(active):
-        basis = np.column_stack([columns[k] / power for k in active])
-        solution, *_ = np.linalg.lstsq(basis, np.ones_like(power), rcond=None)
-        result = [0.0, 0.0]
-        for k, value in zip(active, solution):
-            result[k] = float(value)
-        return result
+    basis = noise_shape(freqs, pole_hz) / power[:, None]
 
-    white, flicker = solve([0, 1])
-    if flicker < 0:
-        white, flicker = solve([0])
-    if white < 0:
-        white, flicker = solve([1])
-    if white < 0 or flicker < 0 or white + flicker <= 0:
+    # Every subset of the terms, keeping the best fit whose powers are all positive
+    best = None
+    for active in ((0, 1, 2), (0, 1), (0, 2), (1, 2), (0,), (1,), (2,)):
+        columns = basis[:, active]
+        scale = np.linalg.norm(columns, axis=0)
+        solution, *_ = np.linalg.lstsq(columns / scale, np.ones_like(power), rcond=None)
+        solution = solution / scale
+        if np.any(solution < 0):
+            continue
+        powers = np.zeros(3)
+        powers[list(active)] = solution
+        worst = float(np.max(np.abs(np.sqrt(basis @ powers) - 1.0)))
+        if best is None or worst < best[0]:
+            best = (worst, powers)
+    if best is None:
         raise FitError("noise fit gives a negative power")
-    fitted = white + flicker / freqs
-    worst = float(np.max(np.abs(np.sqrt(fitted / power) - 1.0)))
+    worst, powers = best
     if worst > NOISE_RESIDUAL:
         raise FitError(f"noise fit misses a point by {worst:.1%}")
-    return white, flicker
+    return tuple(float(value) for value in powers)
 
 
 # SUPPLY PATH
@@ -159,6 +170,7 @@ class ModelCard:
     r_out0: float
     noise_white: float
     noise_flicker: float
+    noise_rise: float
 
     def spice(self, name=CARD_NAME):
         values = " ".join(f"{key}={value:.12g}" for key, value in asdict(self).items())
@@ -285,9 +297,8 @@ def fit_model(runs, t0=T0_K):
     if r_out0 <= 0:
         raise FitError(f"output resistance {runs.z_out:g} ohm is below the taps' own {float(taps):g} ohm")
     tau = fit_supply_zero(runs.line, runs.supply_gain_10k, 1e4, runs.z_out, runs.c_load)
-    # The spectrum is taken as seen at VREF. The output pole is not divided out, because much of the
-    # noise near 100 kHz comes from the taps and the mux, which sit after most of r_out.
-    white, flicker = fit_noise(runs.noise_freqs_hz, runs.noise_density)
+    # Noise whose gain rises as the core's loop gain falls needs the f^2 term near 100 kHz
+    white, flicker, rise = fit_noise(runs.noise_freqs_hz, runs.noise_density, output_pole_hz(runs.z_out, runs.c_load))
 
     card = ModelCard(
         t0=t0, vdd_fit=runs.vdd, vbe_ref=vbe.vbe_ref, i_ref=vbe.current_ref, eta=vbe.eta, eg_offset=vbe.eg_offset,
@@ -297,7 +308,7 @@ def fit_model(runs, t0=T0_K):
         ratio_a0=ratio_a[0], ratio_a1=ratio_a[1], ratio_a2=ratio_a[2], ratio_a3=ratio_a[3],
         ratio_b0=ratio_b[0], ratio_b1=ratio_b[1], ratio_b2=ratio_b[2], ratio_b3=ratio_b[3],
         line=runs.line, tau_supply=tau, idd0=idd0, idd1=idd1, idd2=idd2, gdd=runs.gdd,
-        r_out0=r_out0, noise_white=white, noise_flicker=flicker)
+        r_out0=r_out0, noise_white=white, noise_flicker=flicker, noise_rise=rise)
 
     # The fit must give back its own points
     vbe_residual = 0.0

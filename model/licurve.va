@@ -1,10 +1,12 @@
 // Behavioural model of the Licurve curvature-corrected 1.200 V bandgap reference.
 `include "disciplines.vams"
+`include "constants.vams"
 
 module licurve(vdd, vss, vref, range, trim0, trim1, trim2, trim3, trim4);
     inout vdd, vss, vref;
     input range, trim0, trim1, trim2, trim3, trim4;
     electrical vdd, vss, vref, range, trim0, trim1, trim2, trim3, trim4;
+    electrical rise;                                       // carries the rising noise
 
     // EXPANSION POINT
     parameter real t0 = 308.15 from (0:inf);              // K
@@ -51,6 +53,7 @@ module licurve(vdd, vss, vref, range, trim0, trim1, trim2, trim3, trim4);
     parameter real r_out0 = 50e3 from (0:inf);            // output resistance at code 0
     parameter real noise_white = 1e-13 from [0:inf);       // V^2/Hz
     parameter real noise_flicker = 0.0 from [0:inf);       // V^2, density noise_flicker / f
+    parameter real noise_rise = 0.0 from [0:inf);          // V^2/Hz^3, density noise_rise f^2
 
     // LOGIC INPUTS
     parameter real v_switch = 0.02 from (0:inf);           // width of the smooth input threshold
@@ -103,6 +106,11 @@ module licurve(vdd, vss, vref, range, trim0, trim1, trim2, trim3, trim4);
         I(vref, vss) <+ (V(vref, vss) - vint) / r_out;
         I(vref, vss) <+ white_noise(noise_white / (r_out * r_out), "white");
         I(vref, vss) <+ flicker_noise(noise_flicker / (r_out * r_out), 1.0, "flicker");
+
+        // white noise on a 1 ohm node, differentiated into the output, rises as f^2
+        I(rise, vss) <+ V(rise, vss);
+        I(rise, vss) <+ white_noise(noise_rise / (4.0 * `M_PI * `M_PI), "rise");
+        I(vref, vss) <+ ddt(V(rise, vss)) / r_out;
 
         // supply current
         idd = idd0 * (1.0 + idd1 * x + idd2 * x * x) + gdd * (V(vdd, vss) - vdd_fit);

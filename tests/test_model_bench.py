@@ -123,3 +123,21 @@ def test_compiled_model_follows_the_fit_equations(tmp_path):
 
 def test_card_written_by_the_bench_loads(tmp_path):
     assert ModelCard.from_spice(KNOWN.spice()).spice() == KNOWN.spice()
+
+
+def test_compiled_model_noise_follows_the_fit_shape(tmp_path):
+    from licurve.modelfit import noise_shape, output_pole_hz, relative_quadratic
+
+    osdi = REPO / OSDI
+    assert osdi.is_file(), "make model compiles build/licurve.osdi"
+    code, temp_k = 21, 300.15
+    control = ["noise v(vref) vsup dec 10 1k 100k", "setplot previous", "wrdata noise.txt onoise_spectrum"]
+    deck = tmp_path / "noise.spice"
+    deck.write_text(model_deck_text(osdi.resolve(), KNOWN, 1.8, code, 27.0, control))
+    run_ngspice(deck, tmp_path / "noise.log")
+    simulated = np.array(parse_sweep_file(tmp_path / "noise.txt", NOISE_FREQS_HZ))[:, 0]
+    r_out = KNOWN.r_out0 + code * float(relative_quadratic(KNOWN.r_step0, KNOWN.r_step_tc1, KNOWN.r_step_tc2,
+                                                           temp_k, KNOWN.t0))
+    powers = np.array([KNOWN.noise_white, KNOWN.noise_flicker, KNOWN.noise_rise])
+    expected = np.sqrt(noise_shape(NOISE_FREQS_HZ, output_pole_hz(r_out, 5e-12)) @ powers)
+    assert simulated == pytest.approx(expected, rel=2e-3)

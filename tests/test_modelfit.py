@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from licurve.modelfit import (CARD_NAME, TAP_STEPS, FitError, ModelCard, ParameterRuns, fit_model, fit_noise,
-                              fit_supply_zero, relative_quadratic, supply_gain, worst_difference)
+                              fit_supply_zero, noise_shape, output_pole_hz, relative_quadratic, supply_gain, worst_difference)
 from licurve.resistor import ZERO_C_K
 from licurve.vbe import T0_K
 
@@ -20,7 +20,7 @@ KNOWN = ModelCard(
     ratio_a0=0.043, ratio_a1=0.019, ratio_a2=0.0061, ratio_a3=-0.0008,
     ratio_b0=0.0436, ratio_b1=0.0182, ratio_b2=0.0057, ratio_b3=-0.0006,
     line=-2.5e-4, tau_supply=1.3e-5, idd0=49e-6, idd1=0.05, idd2=0.002, gdd=1.5e-6,
-    r_out0=52e3, noise_white=1.2e-13, noise_flicker=4e-10)
+    r_out0=52e3, noise_white=1.2e-13, noise_flicker=4e-10, noise_rise=3e-24)
 CODE = 17
 
 
@@ -37,7 +37,8 @@ def runs_from(card, code=CODE):
     step_at_small = relative_quadratic(card.r_step0, card.r_step_tc1, card.r_step_tc2, SMALL_SIGNAL_K, card.t0)
     z_out = card.r_out0 + code * float(step_at_small)
     freqs = np.array([1e3 * 10 ** (k / 10) for k in range(21)])
-    density = np.sqrt(card.noise_white + card.noise_flicker / freqs)
+    powers = np.array([card.noise_white, card.noise_flicker, card.noise_rise])
+    density = np.sqrt(noise_shape(freqs, output_pole_hz(z_out, C_LOAD)) @ powers)
     return ParameterRuns(
         ladder_temps_k=TEMPS_K, r_base=r_base, r_string=r_string, temps_k=TEMPS_K, e3=e3, base=base, top=top,
         idd=relative_quadratic(card.idd0, card.idd1, card.idd2, TEMPS_K, card.t0), code=code, vdd=card.vdd_fit,
@@ -101,19 +102,25 @@ def test_fit_of_a_short_sweep_fails():
 
 
 # NOISE AND SUPPLY
-def test_noise_fit_recovers_white_and_flicker():
-    freqs = np.array([1e3 * 10 ** (k / 10) for k in range(21)])
-    density = np.sqrt(2e-13 + 3e-9 / freqs)
-    white, flicker = fit_noise(freqs, density)
-    assert white == pytest.approx(2e-13, rel=1e-6)
-    assert flicker == pytest.approx(3e-9, rel=1e-6)
+FREQS = np.array([1e3 * 10 ** (k / 10) for k in range(21)])
 
 
-def test_noise_fit_of_a_bent_spectrum_fails():
-    freqs = np.array([1e3 * 10 ** (k / 10) for k in range(21)])
-    density = np.sqrt(2e-13 * (freqs / 1e4) ** 2)
-    with pytest.raises(FitError):
-        fit_noise(freqs, density)
+@pytest.mark.parametrize("powers", [(2e-13, 3e-9, 5e-24), (2e-13, 3e-9, 0.0), (0.0, 3e-9, 5e-24)])
+def test_noise_fit_recovers_each_term(powers):
+    density = np.sqrt(noise_shape(FREQS, 150e3) @ np.array(powers))
+    assert fit_noise(FREQS, density, 150e3) == pytest.approx(powers, rel=1e-6, abs=1e-30)
+
+
+def test_noise_fit_weighs_the_pole():
+    # The same spectrum read as if behind a pole a decade lower needs other powers
+    density = np.sqrt(noise_shape(FREQS, 150e3) @ np.array([2e-13, 3e-9, 0.0]))
+    assert fit_noise(FREQS, density, 15e6)[0] < 2e-13
+
+
+def test_noise_fit_of_a_peaked_spectrum_fails():
+    density = np.sqrt(2e-13 * (1.0 + 10.0 * np.exp(-((np.log10(FREQS) - 4.0) / 0.1) ** 2)))
+    with pytest.raises(FitError, match="misses"):
+        fit_noise(FREQS, density, 150e3)
 
 
 def test_supply_zero_round_trip():
