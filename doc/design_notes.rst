@@ -731,7 +731,16 @@ Planted fault on the model's rows
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The fault ``four_output_units`` draws the output branch with four mirror units, as in the core
-branches. In a scratch copy with the patch applied, the model bench at tt read code 31, 46.9 ppm/C
-in Range A and 57.9 ppm/C in Range B on the model, while the model still agreed with the transistors
-within 0.12 mV. The row ``model_tc_b`` catches it, since ``model_tc_a`` already misses at
-fast_hot without the fault.
+branches. In a scratch copy with the patch applied, the model bench read code 31 at every corner and
+model TC figures of 46.9 and 57.9 ppm/C at tt, 35.7 and 33.4 ppm/C at slow_cold and 162 and 186 ppm/C
+at fast_hot (Range A and Range B), while the model still agreed with the transistors within 0.22 mV.
+The row ``model_tc_b`` catches it, since ``model_tc_a`` already misses at fast_hot without the
+fault.
+
+The first ``.ci/run`` with this fault failed its fault check: under the patch the noise fit of that
+time, white and 1/f noise as seen at VREF, missed the 100 kHz point by 16.6% at tt, and the bench
+stopped instead of reading a slope. At code 31 the output resistance is about 330 kOhm, and the
+spectrum does roll off with the output pole, while at the trimmed code of the intact circuit it
+rises above the pole's roll-off. The fit now holds white, 1/f and f^2 terms behind the output pole,
+and misses no point by more than 1.7% in the intact circuit or under the fault at the three
+corners.
