@@ -76,14 +76,14 @@ def output_pole_hz(r_out, c_load):
 
 
 def noise_shape(freqs_hz, pole_hz):
-    """Columns of the fit: white, 1/f and f^2 power, each behind the output pole."""
+    """Columns of the fit: white and 1/f power behind the output pole, f^2 power behind it twice."""
     freqs = np.asarray(freqs_hz, dtype=float)
     behind = 1.0 / (1.0 + (freqs / pole_hz) ** 2)
-    return np.column_stack([behind, behind / freqs, behind * freqs**2])
+    return np.column_stack([behind, behind / freqs, behind**2 * freqs**2])
 
 
 def fit_noise(freqs_hz, density, pole_hz):
-    """Powers of S = (white + flicker / f + rise f^2) / (1 + (f / pole)^2) at VREF."""
+    """Powers of S = (white + flicker / f) B + rise f^2 B^2 at VREF, with B = 1 / (1 + (f / pole)^2)."""
     freqs, volts = _checked(freqs_hz, density, 4)
     if np.any(freqs <= 0) or np.any(volts <= 0):
         raise FitError("noise fit needs positive frequencies and densities")
@@ -171,6 +171,7 @@ class ModelCard:
     noise_white: float
     noise_flicker: float
     noise_rise: float
+    c_fit: float
 
     def spice(self, name=CARD_NAME):
         values = " ".join(f"{key}={value:.12g}" for key, value in asdict(self).items())
@@ -308,7 +309,7 @@ def fit_model(runs, t0=T0_K):
         ratio_a0=ratio_a[0], ratio_a1=ratio_a[1], ratio_a2=ratio_a[2], ratio_a3=ratio_a[3],
         ratio_b0=ratio_b[0], ratio_b1=ratio_b[1], ratio_b2=ratio_b[2], ratio_b3=ratio_b[3],
         line=runs.line, tau_supply=tau, idd0=idd0, idd1=idd1, idd2=idd2, gdd=runs.gdd,
-        r_out0=r_out0, noise_white=white, noise_flicker=flicker, noise_rise=rise)
+        r_out0=r_out0, noise_white=white, noise_flicker=flicker, noise_rise=rise, c_fit=runs.c_load)
 
     # The fit must give back its own points
     vbe_residual = 0.0

@@ -54,6 +54,7 @@ module licurve(vdd, vss, vref, range, trim0, trim1, trim2, trim3, trim4);
     parameter real noise_white = 1e-13 from [0:inf);       // V^2/Hz
     parameter real noise_flicker = 0.0 from [0:inf);       // V^2, density noise_flicker / f
     parameter real noise_rise = 0.0 from [0:inf);          // V^2/Hz^3, density noise_rise f^2
+    parameter real c_fit = 5e-12 from (0:inf);             // load of the parameter runs, shapes the rising noise
 
     // LOGIC INPUTS
     parameter real v_switch = 0.02 from (0:inf);           // width of the smooth input threshold
@@ -107,8 +108,9 @@ module licurve(vdd, vss, vref, range, trim0, trim1, trim2, trim3, trim4);
         I(vref, vss) <+ white_noise(noise_white / (r_out * r_out), "white");
         I(vref, vss) <+ flicker_noise(noise_flicker / (r_out * r_out), 1.0, "flicker");
 
-        // white noise on a 1 ohm node, differentiated into the output, rises as f^2
-        I(rise, vss) <+ V(rise, vss);
+        // White noise on a 1 ohm node, differentiated into the output, rises as f^2. The node's own
+        // pole at the output pole of the parameter runs turns it down again above that pole.
+        I(rise, vss) <+ V(rise, vss) + r_out * c_fit * ddt(V(rise, vss));
         I(rise, vss) <+ white_noise(noise_rise / (4.0 * `M_PI * `M_PI), "rise");
         I(vref, vss) <+ ddt(V(rise, vss)) / r_out;
 

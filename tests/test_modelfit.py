@@ -20,7 +20,7 @@ KNOWN = ModelCard(
     ratio_a0=0.043, ratio_a1=0.019, ratio_a2=0.0061, ratio_a3=-0.0008,
     ratio_b0=0.0436, ratio_b1=0.0182, ratio_b2=0.0057, ratio_b3=-0.0006,
     line=-2.5e-4, tau_supply=1.3e-5, idd0=49e-6, idd1=0.05, idd2=0.002, gdd=1.5e-6,
-    r_out0=52e3, noise_white=1.2e-13, noise_flicker=4e-10, noise_rise=3e-24)
+    r_out0=52e3, noise_white=1.2e-13, noise_flicker=4e-10, noise_rise=3e-24, c_fit=5e-12)
 CODE = 17
 
 
