@@ -724,8 +724,8 @@ The first noise fit treated the whole spectrum as a source behind the output res
 5 pF load, and divided the pole out before fitting white and 1/f noise. At slow_cold the fit then
 missed the 100 kHz point by 12.6% and the bench stopped. The output impedance does fall to 0.74 of
 its low-frequency value at 100 kHz there, but the noise does not, because much of it near 100 kHz
-comes from the upper taps and the mux, which sit after most of the output resistance. The fit now
-takes the spectrum as seen at VREF, and misses no point between 1 and 100 kHz by more than 2%.
+comes from the upper taps and the mux, which sit after most of the output resistance. The next fit
+took the spectrum as seen at VREF, which failed in turn under the planted fault (below).
 
 Planted fault on the model's rows
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -737,7 +737,7 @@ at fast_hot (Range A and Range B), while the model still agreed with the transis
 The row ``model_tc_b`` catches it, since ``model_tc_a`` already misses at fast_hot without the
 fault.
 
-The first ``.ci/run`` with this fault failed its fault check: under the patch the noise fit of that
+The first ``.ci/run`` with this fault failed its fault check. Under the patch the noise fit of that
 time, white and 1/f noise as seen at VREF, missed the 100 kHz point by 16.6% at tt, and the bench
 stopped instead of reading a slope. At code 31 the output resistance is about 330 kOhm, and the
 spectrum does roll off with the output pole, while at the trimmed code of the intact circuit it
