@@ -741,6 +741,7 @@ The first ``.ci/run`` with this fault failed its fault check. Under the patch th
 time, white and 1/f noise as seen at VREF, missed the 100 kHz point by 16.6% at tt, and the bench
 stopped instead of reading a slope. At code 31 the output resistance is about 330 kOhm, and the
 spectrum does roll off with the output pole, while at the trimmed code of the intact circuit it
-rises above the pole's roll-off. The fit now holds white, 1/f and f^2 terms behind the output pole,
-and misses no point by more than 1.7% in the intact circuit or under the fault at the three
-corners.
+rises above the pole's roll-off. The fit now holds white and 1/f terms behind the output pole and
+an f^2 term behind it twice, and misses no point by more than 2.6% in the intact circuit or under
+the fault at the three corners. With the f^2 term behind the pole only once, the model's noise
+stayed near 285 nV/rtHz up to 10 MHz at tt, where the transistors fall to 2 nV/rtHz.
