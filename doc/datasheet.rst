@@ -93,7 +93,7 @@ False state, clamp released (project)           1.15 to 1.25 V    1.178 to 1.214
 Headroom, die that needs code 0 (project)       50 mV over sat.   61 mV (tail)             ff, 125 C, 1.71 V      met
 Model Range A box TC (project)                  20 ppm/C          23.9 ppm/C               fast_hot               missed
 Model Range B box TC (project)                  40 ppm/C          36.5 ppm/C               fast_hot               met
-Model output noise at 10 kHz (project)          450 nV/rtHz       413 nV/rtHz              fast_hot               met
+Model output noise at 10 kHz (project)          450 nV/rtHz       416 nV/rtHz              fast_hot               met
 Model supply rejection at 10 kHz (project)      40 dB             42.9 dB                  slow_cold              met
 =============================================== ================= ======================== ====================== ============
 
@@ -183,8 +183,8 @@ Supply rejection is 46 to 51 dB at low frequency and 43 to 44 dB at 10 kHz. It f
 vdd.
 
 The dashed curves are the model at each corner's trimmed code. From 1 to 100 kHz, where it was
-fitted, its rejection lies within 0.9 dB of the transistors'. Its noise at 10 kHz lies within 1% of
-theirs, and toward 100 kHz it falls up to 21% below, because it rolls off with the output pole.
+fitted, its rejection lies within 0.9 dB and its noise within 1% of the transistors' at the same
+code.
 
 .. image:: datasheet_noise.png
 
@@ -221,9 +221,9 @@ points were never fitted.
 ============ ====== ========================= ============= ============= =========== ==========
 Corner       Code   Worst error, Range B      Model TC A    Model TC B    Noise 10k   PSRR 10k
 ============ ====== ========================= ============= ============= =========== ==========
-tt           16     -0.122 mV at -40 C        2.8 ppm/C     5.4 ppm/C     376 nV      44.1 dB
-slow_cold    18     -0.128 mV at -40 C        18.9 ppm/C    14.9 ppm/C    348 nV      42.9 dB
-fast_hot     14     -0.130 mV at -40 C        23.9 ppm/C    36.5 ppm/C    413 nV      44.0 dB
+tt           16     -0.122 mV at -40 C        2.8 ppm/C     5.4 ppm/C     378 nV      44.1 dB
+slow_cold    18     -0.128 mV at -40 C        18.9 ppm/C    14.9 ppm/C    349 nV      42.9 dB
+fast_hot     14     -0.130 mV at -40 C        23.9 ppm/C    36.5 ppm/C    416 nV      44.0 dB
 ============ ====== ========================= ============= ============= =========== ==========
 
 .. image:: datasheet_model.png
@@ -243,11 +243,11 @@ The fitted cards are committed as ``model/licurve_tt.lib``, ``model/licurve_slow
     pre_osdi build/licurve.osdi
     ...
 
-The model's rejection lies within 0.9 dB of the transistors' from 1 to 100 kHz, where it was fitted.
-Above that it levels off at about 21 dB, set by a single zero and the output pole, while the
-transistors' comes back to 44 dB at 100 MHz, so the model is pessimistic there. Its noise follows
-the transistors' at 10 kHz and rolls off with the output pole above. It has no start-up, no dropout
-at low supply and no mismatch, and its supply sensitivity is the DC slope at the corner's supply.
+Outside the band from 1 to 100 kHz, where it was fitted, the model is pessimistic. Its rejection
+levels off at about 21 dB, set by a single zero and the output pole, while the transistors' comes
+back to 44 dB at 100 MHz. At tt, where both run at code 16, its noise is 10% above the transistors'
+at 10 Hz, 1.25 times theirs at 1 MHz and 3.8 times at 10 MHz. It has no start-up, no dropout at low
+supply and no mismatch, and its supply sensitivity is the DC slope at the corner's supply.
 
 Area
 ----

@@ -1,5 +1,5 @@
 * Model card of Licurve at tt, fitted by the model bench to the transistors at that corner.
-* Made by make model-sweeps (tools/model_sweeps.py) on commit 3f01095. Load model/licurve.va
+* Made by make model-sweeps (tools/model_sweeps.py) on commit 1b68963. Load model/licurve.va
 * compiled by OpenVAF (make model) with pre_osdi, then place nNAME vdd vss vref range trim0 trim1
 * trim2 trim3 trim4 licurve_fit.
 .model licurve_fit licurve
@@ -10,5 +10,5 @@
 + ratio_a1=0.0132951727143 ratio_a2=-0.000448414487797 ratio_a3=0.000493437219198 ratio_b0=0.0424382315452
 + ratio_b1=0.0131439204185 ratio_b2=-0.00044827495046 ratio_b3=0.000462694814954 line=0.00332756238
 + tau_supply=2.51883096534e-05 idd0=5.04010618919e-05 idd1=0.328614362542 idd2=-0.000297790695658
-+ gdd=2.4891669614e-06 r_out0=56127.7676716 noise_white=9.38525297013e-14 noise_flicker=4.97185091632e-10
-+ noise_rise=3.09172887195e-24
++ gdd=2.4891669614e-06 r_out0=56127.7676716 noise_white=9.29360514219e-14 noise_flicker=4.99792610942e-10
++ noise_rise=4.16590340617e-24 c_fit=5e-12

@@ -143,7 +143,7 @@ datasheet carries the same figures.
 | Headroom margins, die that needs code 0 (project) | 50 or 100 mV over VDS,sat | 61 mV (tail) to 259 mV | ff at 125 C and 1.71 V | met |
 | Model, Range A box TC (project) | 20 ppm/C | 2.8 to 23.9 ppm/C | fast_hot misses | missed |
 | Model, Range B box TC (project) | 40 ppm/C | 5.4 to 36.5 ppm/C | three corners | met |
-| Model, output noise at 10 kHz (project) | 450 nV/rtHz | 348 to 413 nV/rtHz | three corners | met |
+| Model, output noise at 10 kHz (project) | 450 nV/rtHz | 349 to 416 nV/rtHz | three corners | met |
 | Model, supply rejection at 10 kHz (project) | 40 dB | 42.9 to 44.1 dB | three corners | met |
 
 At fast_hot the input pair leads the output noise (about 220 nV/rtHz each at VREF, much of it
