@@ -57,12 +57,11 @@ The temperature rows sweep -40 to 125 C at 1.71 and 1.89 V at every corner. The 
 Performance
 -----------
 
-The transistor rows come from ``make test`` on commit d31213e (its ``signoff run
-signoff/licurve.toml``), the crossed rows and the false-state row from ``signoff run
-signoff/crossed.toml`` and ``signoff sim`` of that bench on commit 59e82a6. No circuit, bench deck
-or corner has changed since 59e82a6. The model rows come from ``make model-sweeps``, whose header
-in ``doc/data/model_summary.csv`` names its commit. "Worst" is the figure nearest its limit over
-every corner, supply and sample that the row covers.
+Every row comes from ``.ci/run`` on a clean clone of commit e5979a8, through its ``signoff run
+signoff/licurve.toml`` (the locked rows, the mismatch rows and the model rows) and ``signoff run
+signoff/crossed.toml`` (the crossed corners, the headroom and ff at 125 C and 1.71 V). The
+false-state range adds both configurations. "Worst" is the figure nearest its limit over every
+corner, supply and sample that the row covers.
 
 =============================================== ================= ======================== ====================== ============
 Row                                             Limit             Worst figure             Where                  Status
@@ -195,7 +194,7 @@ Start-up
 
 Each start-up run ramps vdd, RANGE and the code pins from 0 V to their levels in 10 us with every
 node discharged. VREF settles within 1% of its operating point 4.5 to 11.4 us after the end of the
-ramp in both ranges at the three corners (start-up row, ``make test`` on commit d31213e). The
+ramp in both ranges at the three corners (start-up row, ``.ci/run`` on commit e5979a8). The
 curves are from ``make datasheet-data``.
 
 .. image:: datasheet_startup.png

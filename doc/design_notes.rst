@@ -446,6 +446,13 @@ I_C (R_B + R_k), so the step grows only slowly with the units per step: 27 units
 slow_cold, which holds the up-span at 45.2 mV, and 3.91 mV at fast_hot. With the corners crossed the
 step is 2.81 to 4.23 mV, outside the 3.1 to 4.2 mV budget (pending).
 
+The units per step scale every corner's step alike, so they can move the window but not narrow it.
+The budget allows a ratio of 4.2 / 3.1 = 1.35 between the largest and the smallest step. The locked
+corners need 3.91 / 3.01 = 1.30, which 28 units would fit (3.12 to 4.05 mV, scaled from the code
+tables of the trim bench, not simulated), while the crossed corners need 4.23 / 2.81 = 1.51, which
+no unit count fits. With f = 0 the step is the divider's level, and that level's spread over the
+crossings is the limit, so the item stays pending with the knob as it is.
+
 Supply rejection
 ----------------
 

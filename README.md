@@ -107,13 +107,12 @@ configuration; the figures are from the extracted cells). The plots are drawn fr
 ## Results
 
 Whole IP with the three drawn cells simulated from their extracted netlists (capacitance only) and
-the other cells from their schematics. The transistor rows come from `make test` on commit d31213e
-(its `signoff run signoff/licurve.toml`). The crossed rows come from `signoff run
-signoff/crossed.toml` and the false-state rows from `signoff sim` of that bench, both on the
-commit after it, which changed only the false-state bench. No circuit or bench deck has changed
-since. The trim rows come from the trim search at each corner and supply, and the mismatch rows
-from 20 fixed seeds at each of tt, slow_cold and fast_hot. The model rows come from the model bench
-at each corner through `make model-sweeps` (`doc/data/model_summary.csv` names its commit). The
+the other cells from their schematics. Every row comes from `.ci/run` on a clean clone of commit
+e5979a8: the licurve rows, the model rows among them, from its `signoff run signoff/licurve.toml`,
+and the crossed rows from its `signoff run signoff/crossed.toml`. The transistor figures equal those
+of commit d31213e, as no circuit has changed since. The trim rows come from the trim search at each
+corner and supply, and the mismatch rows from 20 fixed seeds at each of tt, slow_cold and fast_hot.
+The model rows come from the model bench at each corner, which `make model-sweeps` also runs. The
 datasheet carries the same figures.
 
 | Row | Limit | Figure | Where | Status |
@@ -166,7 +165,7 @@ off. SIGNOFF OPEN means that all that failed is on the pending list.
     make sim     # installs what it imports, draws and extracts the layouts, then the dc bench at tt
     make test    # installs what it imports, then what CI runs: the layouts and their extraction,
                  # the tests, signoff run on each configuration and the pending list;
-                 # about 35 minutes on 8 cores (34 minutes for .ci/run on commit 59e82a6)
+                 # about 30 minutes on 8 cores (29 minutes for .ci/run on commit e5979a8)
 
 Longer runs, outside CI:
 
