@@ -65,20 +65,28 @@ def parse_print_file(path, names):
     return {name: values[name] for name in names}
 
 
-def parse_sweep_file(path, expected_scale, columns=1):
-    """Read a wrdata table with a header line and check its scale against the expected points."""
+def read_wrdata(path, columns=1, names=None):
+    """Rows of a wrdata table with a header line, each the scale and then `columns` values."""
     path = Path(path)
     if not path.is_file():
         raise SimulationError(f"missing result file {path}")
     lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
     if not lines:
         raise SimulationError(f"{path}: empty")
+    if names is not None and lines[0].split() != list(names):
+        raise SimulationError(f"{path}: columns {lines[0].split()} where {list(names)} were expected")
     rows = []
     for number, line in enumerate(lines[1:], start=2):
         fields = line.split()
         if len(fields) != columns + 1:
             raise SimulationError(f"{path}:{number}: expected {columns + 1} fields, got {len(fields)}")
         rows.append([_number(field, path, number) for field in fields])
+    return rows
+
+
+def parse_sweep_file(path, expected_scale, columns=1, names=None):
+    """Read a wrdata table with a header line and check its scale against the expected points."""
+    rows = read_wrdata(path, columns, names)
     if len(rows) != len(expected_scale):
         raise SimulationError(f"{path}: {len(rows)} points, expected {len(expected_scale)}")
     for row, expected in zip(rows, expected_scale):

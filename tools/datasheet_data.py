@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from licurve.spice import SimulationError, finite_number, parse_sweep_file  # noqa: E402
+from licurve.spice import SimulationError, finite_number, parse_sweep_file, read_wrdata  # noqa: E402
 from licurve.trim import RANGE_A_TEMPS_C, RANGE_B_TEMPS_C, pick_code, read_codes, read_trimmed  # noqa: E402
 
 CONFIG = "signoff/licurve.toml"
@@ -136,41 +136,18 @@ def checked_run(lines, runs_dir, bench, place):
 
 
 # RESULT FILES
-def check_names(path, names):
-    path = Path(path)
-    if not path.is_file():
-        raise SimulationError(f"missing result file {path}")
-    lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
-    if not lines:
-        raise SimulationError(f"{path}: empty")
-    if lines[0].split() != list(names):
-        raise SimulationError(f"{path}: columns {lines[0].split()} where {list(names)} were expected")
-
-
 def read_curve(path, names, scale):
     """Rows of a wrdata file on a known scale, the scale first."""
-    check_names(path, names)
-    rows = parse_sweep_file(path, scale, columns=len(names) - 1)
+    rows = parse_sweep_file(path, scale, columns=len(names) - 1, names=names)
     return [(point, *row) for point, row in zip(scale, rows)]
 
 
 def read_transient(path, names, end):
     """Rows of a wrdata file of a transient, whose time points are not known beforehand."""
-    check_names(path, names)
-    rows = []
-    for number, line in enumerate(Path(path).read_text(errors="replace").splitlines()[1:], start=2):
-        if not line.strip():
-            continue
-        fields = line.split()
-        if len(fields) != len(names):
-            raise SimulationError(f"{path}:{number}: expected {len(names)} fields, got {len(fields)}")
-        try:
-            row = tuple(finite_number(field) for field in fields)
-        except ValueError as error:
-            raise SimulationError(f"{path}:{number}: {error}") from None
-        if rows and row[0] <= rows[-1][0]:
-            raise SimulationError(f"{path}:{number}: time {row[0]:g} does not follow {rows[-1][0]:g}")
-        rows.append(row)
+    rows = [tuple(row) for row in read_wrdata(path, columns=len(names) - 1, names=names)]
+    for index, (previous, row) in enumerate(zip(rows, rows[1:]), start=3):
+        if row[0] <= previous[0]:
+            raise SimulationError(f"{path}:{index}: time {row[0]:g} does not follow {previous[0]:g}")
     if len(rows) < 2:
         raise SimulationError(f"{path}: {len(rows)} points")
     if abs(rows[-1][0] - end) > 1e-6 * end:
