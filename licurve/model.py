@@ -21,7 +21,7 @@ C_LOAD_F = 5e-12
 LINE_STEP_V = 0.025
 
 # Parameter sweeps on a 15 C grid. The comparison adds a Range B sweep halfway between those points,
-# so half of its points were never fitted. Each point costs 2 to 4 s.
+# so 11 of its 23 points were never fitted. Each point costs 2 to 4 s.
 PARAMETER_TEMPS_C = [-40.0 + 15.0 * k for k in range(12)]
 MIDWAY_TEMPS_C = [-32.5 + 15.0 * k for k in range(11)]
 COMPARE_TEMPS_C = sorted(PARAMETER_TEMPS_C + MIDWAY_TEMPS_C)
@@ -34,9 +34,6 @@ LADDER_TOP_A = 0.4e-6
 LADDER_BASE_A = 9e-6
 NOISE_FREQS_HZ = [1e3 * 10 ** (k / 10) for k in range(21)]
 NOISE_AT_HZ = NOISE_FREQS_HZ[10]
-
-PIN_NAMES = ["range"] + [f"trim{bit}" for bit in range(5)]
-
 
 # TRANSISTOR DECKS
 def ladder_lines():
@@ -170,21 +167,14 @@ def read_circuit(run_dir, temps):
     columns = {}
     for name, count in (("a", 8), ("b", 6)):
         rows = np.array(parse_sweep_file(run_dir / f"circuit_{name}.txt", temps, columns=count))
-        check_state(f"circuit_{name}.txt", temps, rows[:, 3], rows[:, 4])
+        trim.check_sweep_state(f"circuit_{name}.txt", temps, rows[:, 3], rows[:, 4])
         columns[name] = rows
     return columns
 
 
-def check_state(label, temps, vref, imbalance):
-    for temp, volts, offset in zip(temps, vref, imbalance):
-        if abs(volts - trim.TARGET_V) > trim.SWEEP_STATE_BAND_V or abs(offset) > trim.CORE_MAX_IMBALANCE_V:
-            raise SimulationError(f"{label}: at {temp:g} C VREF is {volts:.4f} V and a - b is "
-                                  f"{offset * 1e3:.2f} mV, not the 1.2 V state")
-
-
 def read_compare(run_dir, columns):
     rows = np.array(parse_sweep_file(run_dir / "midway_b.txt", MIDWAY_TEMPS_C, columns=2))
-    check_state("midway_b.txt", MIDWAY_TEMPS_C, rows[:, 0], rows[:, 1])
+    trim.check_sweep_state("midway_b.txt", MIDWAY_TEMPS_C, rows[:, 0], rows[:, 1])
     volts = dict(zip(MIDWAY_TEMPS_C, rows[:, 0]))
     volts.update(zip(PARAMETER_TEMPS_C, columns["b"][:, 3]))
     return np.array([volts[temp] for temp in COMPARE_TEMPS_C])

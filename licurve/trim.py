@@ -176,14 +176,19 @@ def read_codes(path):
     return table
 
 
+def check_sweep_state(label, temps, vref, imbalance):
+    for temp, volts, offset in zip(temps, vref, imbalance):
+        if abs(volts - TARGET_V) > SWEEP_STATE_BAND_V or abs(offset) > CORE_MAX_IMBALANCE_V:
+            raise SimulationError(f"{label}: at {temp:g} C VREF is {volts:.4f} V and a - b is "
+                                  f"{offset * 1e3:.2f} mV, not the 1.2 V state")
+
+
 def read_state_sweep(path, temps):
     path = Path(path)
     rows = parse_sweep_file(path, temps, columns=2)
-    for temp, (vref, imbalance) in zip(temps, rows):
-        if abs(vref - TARGET_V) > SWEEP_STATE_BAND_V or abs(imbalance) > CORE_MAX_IMBALANCE_V:
-            raise SimulationError(f"{path.name}: at {temp:g} C VREF is {vref:.4f} V and a - b is "
-                                  f"{imbalance * 1e3:.2f} mV, not the 1.2 V state")
-    return [vref for vref, _ in rows]
+    vref = [volts for volts, _ in rows]
+    check_sweep_state(path.name, temps, vref, [offset for _, offset in rows])
+    return vref
 
 
 def at_temperature(temps, values, temp):
