@@ -3,7 +3,7 @@ from dataclasses import asdict, dataclass, fields
 
 import numpy as np
 
-from licurve.vbe import T0_K, bandgap, fit_vbe, thermal_voltage
+from licurve.vbe import T0_K, VbeModel, fit_vbe
 
 X_SCALE_K = 100.0  # polynomials run in x = (T - t0) / 100 K
 CURRENT_REF_A = 10e-6
@@ -205,9 +205,8 @@ class ModelCard:
 
     # Same equations as model/licurve.va, for the fit's own check
     def ratio(self, temps_k, range_b):
-        x = scaled(temps_k, self.t0)
-        ratio_a = self.ratio_a0 + x * (self.ratio_a1 + x * (self.ratio_a2 + x * self.ratio_a3))
-        ratio_b = self.ratio_b0 + x * (self.ratio_b1 + x * (self.ratio_b2 + x * self.ratio_b3))
+        ratio_a = polynomial((self.ratio_a0, self.ratio_a1, self.ratio_a2, self.ratio_a3), temps_k, self.t0)
+        ratio_b = polynomial((self.ratio_b0, self.ratio_b1, self.ratio_b2, self.ratio_b3), temps_k, self.t0)
         return ratio_a + range_b * (ratio_b - ratio_a)
 
     def currents(self, temps_k, range_b):
@@ -217,11 +216,7 @@ class ModelCard:
         return i_core, i_c
 
     def vbe3(self, temps_k, current):
-        temps = np.asarray(temps_k, dtype=float)
-        scale = temps / self.t0
-        vt = thermal_voltage(temps)
-        return (bandgap(temps, self.eg_offset) - scale * (bandgap(self.t0, self.eg_offset) - self.vbe_ref)
-                - self.eta * vt * np.log(scale) + vt * np.log(current / self.i_ref))
+        return VbeModel(self.vbe_ref, self.i_ref, self.eta, self.eg_offset, self.t0).vbe(temps_k, current)
 
     def vref(self, temps_k, code, range_b, vdd=None):
         temps = np.asarray(temps_k, dtype=float)
