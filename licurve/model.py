@@ -17,7 +17,6 @@ OSDI = Path("build") / "licurve.osdi"
 CARD_FILE = "model_card.spice"
 FIGURES_FILE = "figures.txt"
 COMPARE_FILE = "compare.csv"
-C_LOAD_F = 5e-12
 LINE_STEP_V = 0.025
 
 # Parameter sweeps on a 15 C grid. The comparison adds a Range B sweep halfway between those points,
@@ -127,7 +126,7 @@ def model_deck_text(osdi, card, vdd, code, temp_c, control_lines, title="licurve
     for bit, level in enumerate(trim.code_bits(code)):
         lines += [f"vtrim{bit} trim{bit}_drive 0 {level * vdd:.12g}", f"rtrim{bit} trim{bit}_drive trim{bit} 1k"]
     lines += [
-        "cload vref 0 5p",
+        f"cload vref 0 {trim.C_LOAD_F:g}",
         "",
         f"nlicurve vdd 0 vref range trim0 trim1 trim2 trim3 trim4 {CARD_NAME}",
         "",
@@ -229,7 +228,7 @@ def parameter_runs(bench, code, columns, small, density, temp_c):
         supply_gain_10k=small["supply_gain"],
         noise_freqs_hz=np.asarray(NOISE_FREQS_HZ),
         noise_density=density,
-        c_load=C_LOAD_F,
+        c_load=trim.C_LOAD_F,
     )
 
 

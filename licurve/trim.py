@@ -13,6 +13,7 @@ TARGET_V = 1.200
 CODES = range(32)
 CENTRE_CODE = 16
 TRIM_TEMP_C = 27
+C_LOAD_F = 5e-12
 # Each sweep point costs about as much as an op with the mismatch models. On 52 samples swept on
 # a 1 C grid, these steps read the box at most 0.007 ppm/C (A) and 0.016 ppm/C (B) low.
 RANGE_A_STEP_C = 5.0
@@ -92,7 +93,7 @@ def deck_text(bench, control_lines, temp_c=TRIM_TEMP_C, extra_lines=(), supply_a
     for bit in range(5):
         lines += [f"vtrim{bit} trim{bit}_drive 0 0", f"rtrim{bit} trim{bit}_drive trim{bit} 1k"]
     lines += [
-        "cload vref 0 5p",
+        f"cload vref 0 {C_LOAD_F:g}",
         *extra_lines,
         "",
         "xlicurve vdd 0 vref range trim0 trim1 trim2 trim3 trim4 licurve",
