@@ -14,6 +14,7 @@ from licurve.model import (CARD_FILE, COMPARE_FILE, FIGURES_FILE, NOISE_FREQS_HZ
                            sweep_line)
 from licurve.modelfit import FitError, ModelCard  # noqa: E402
 from licurve.spice import SimulationError, parse_print_file, parse_sweep_file, run_ngspice  # noqa: E402
+from tools.datasheet_data import commit_name  # noqa: E402
 
 CONFIG = "signoff/licurve.toml"
 LIMITS = ROOT / "signoff" / "licurve.limits.toml"
@@ -38,15 +39,6 @@ def locked_corners():
 
 
 CORNERS = locked_corners()
-
-
-def commit():
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                           capture_output=True, text=True)
-    if head.returncode != 0:
-        raise SimulationError("git rev-parse failed")
-    return head.stdout.strip() + ("-dirty" if dirty.stdout.strip() else "")
 
 
 def header(revision, what, failures=()):
@@ -212,7 +204,7 @@ def record(results, failures, revision):
 
 
 def main():
-    revision = commit()
+    revision = commit_name()
     osdi = (ROOT / OSDI).resolve()
     WORK.mkdir(parents=True, exist_ok=True)
     command = ["signoff", "sim", CONFIG, "model", "--corner", ",".join(CORNERS), "-j", "3"]
