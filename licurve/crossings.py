@@ -14,12 +14,12 @@ from licurve.spice import finite_number
 
 PROJECT_ROOT = Path(__file__).resolve().parent.parent
 CONFIGS = ("signoff/licurve.toml", "signoff/crossed.toml")
-CASES = ("slow_cold", "fast_hot_low_supply", "ss_low_res", "ff_high_res")
+CASES = ("slow_cold", "fast_hot_low_supply", "ss_low_res", "ff_high_res", "slow_hot", "fast_cold_low_supply")
 RANGES = ({"range_b": 0}, {"range_b": 1})
 BENCH_SWEEPS = {
     "dc": None,
     "trim": None,
-    "noise": None,
+    "noise": RANGES,
     "psrr": None,
     "loop": RANGES,
     "startup": RANGES,
@@ -30,6 +30,8 @@ BENCH_SWEEPS = {
     "falsestate": RANGES,
 }
 # Benches left out of the crossings, each with its reason
+# Benches whose rows are judged at both supplies, run at the case's own
+AT_CASE_SUPPLY = ("trim", "noise")
 NOT_CROSSED = {
     "model": "the model is fitted to the transistors and judged against them at the locked corners, and its "
              "figures at a crossing would repeat the transistors' own",
@@ -109,8 +111,8 @@ def plan_runs(configs, cases=CASES, sweeps=BENCH_SWEEPS):
             config = listing[0] if listing else None
             corner = (config or holders[0]).corners[case]
             for at in points or ({},):
-                if bench == "trim":
-                    at = {"vdd": corner["vdd"]}
+                if bench in AT_CASE_SUPPLY:
+                    at = {"vdd": corner["vdd"], **at}
                 runs.append(Run(bench, case, dict(at), config.path if config else None, corner))
     return runs
 
@@ -216,8 +218,8 @@ def run_folder(run):
 
 def sim_command(run):
     command = ["signoff", "sim", run.config, run.bench, "--corner", run.case, "--samples", "0"]
-    if run.at:
-        command += ["--at", format_at(run.at)]
+    for key, value in run.at.items():
+        command += ["--at", f"{key}={value:g}"]
     return command + ["-j", "1", "--out", str(run_folder(run))]
 
 

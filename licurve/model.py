@@ -236,8 +236,7 @@ def run(bench, osdi, temp_c):
     if not osdi.is_file():
         raise SimulationError(f"{osdi} not found: make model compiles it")
 
-    trim.simulate(bench, "codes", trim.codes_deck(bench), ["codes.txt"], 1)
-    code = trim.pick_code(trim.read_codes(bench.run_dir / "codes.txt"))
+    code, _ = trim.search_code(bench)
 
     trim.simulate(bench, "circuit", circuit_deck(bench, code),
                   ["circuit.txt", "circuit_a.txt", "circuit_b.txt", "midway_b.txt"], 5)
@@ -292,12 +291,7 @@ def main(argv=None, environ=None):
     environ = os.environ if environ is None else environ
     try:
         bench = trim.bench_from_environment(environ, args.root)
-        temp_text = environ.get("SIGNOFF_TEMP", "").strip()
-        if not temp_text:
-            raise SimulationError("SIGNOFF_TEMP is not set")
-        temp_c = float(temp_text)
-        if not math.isfinite(temp_c):
-            raise SimulationError(f"SIGNOFF_TEMP {temp_text!r} is not a temperature")
+        temp_c = trim.temperature_from_environment(environ)
         corner = environ.get("SIGNOFF_CORNER", "unnamed")
         bench = dataclasses.replace(bench, title=f"licurve model bench, corner {corner}, vdd {bench.vdd:g} V")
         figures = run(bench, (Path(args.root) / OSDI).resolve(), temp_c)

@@ -125,8 +125,11 @@ def tap_node(code):
     return f"v(xlicurve.xtrim.tap{code})"
 
 
-def codes_deck(bench):
-    control = [*set_code_lines(CENTRE_CODE, bench.vdd), "op"]
+def codes_deck(bench, supply_v=None):
+    # The search runs at the bench's own supply unless another is named
+    control = [*set_code_lines(CENTRE_CODE, bench.vdd if supply_v is None else supply_v), "op"]
+    if supply_v is not None:
+        control.insert(0, f"alter vsup dc = {supply_v:.12g}")
     for code in CODES:
         redirect = ">" if code == 0 else ">>"
         control += [f"let code_{code} = {tap_node(code)}", f"print code_{code} {redirect} codes.txt"]
@@ -236,10 +239,14 @@ def simulate(bench, name, text, results, analyses, temp_c=TRIM_TEMP_C):
     check_temperatures(log_text, analyses, temp_c)
 
 
-def search(bench):
-    simulate(bench, "codes", codes_deck(bench), ["codes.txt"], 1)
+def search_code(bench, supply_v=None):
+    simulate(bench, "codes", codes_deck(bench, supply_v), ["codes.txt"], 1)
     table = read_codes(bench.run_dir / "codes.txt")
-    code = pick_code(table)
+    return pick_code(table), table
+
+
+def search(bench):
+    code, table = search_code(bench)
 
     simulate(bench, "trimmed", trimmed_deck(bench, code), ["trimmed.txt", "sweep_a.txt", "sweep_b.txt"], 4)
     vref_a, vref_b, sweep_a, sweep_b = read_trimmed(bench.run_dir)
@@ -301,6 +308,19 @@ def bench_from_environment(environ, root):
     seed = environ.get("SIGNOFF_SEED", "none")
     title = f"licurve trim search, corner {corner}, seed {seed}, vdd {vdd:g} V"
     return Bench(header, netlist, top_cell, run_dir, vdd, title)
+
+
+def temperature_from_environment(environ):
+    text = environ.get("SIGNOFF_TEMP", "").strip()
+    if not text:
+        raise SimulationError("SIGNOFF_TEMP is not set")
+    try:
+        temp_c = float(text)
+    except ValueError:
+        raise SimulationError(f"SIGNOFF_TEMP {text!r} is not a temperature") from None
+    if not math.isfinite(temp_c):
+        raise SimulationError(f"SIGNOFF_TEMP {text!r} is not a temperature")
+    return temp_c
 
 
 def main(argv=None, environ=None):

@@ -1,7 +1,7 @@
 import pytest
 
 from licurve.crossings import (Config, CrossingError, Result, Run, limit_text, load_config, note_text,
-                               parse_figure_line, plan_runs, read_output, row_applies, verdict)
+                               parse_figure_line, plan_runs, read_output, row_applies, sim_command, verdict)
 
 CORNER = {"name": "slow_cold", "process": "ss", "vdd": 1.71, "temp": -40, "res": "high", "cap": "high"}
 LOOP_LINE = "loop slow_cold range_b=1.0: t0_db=87.207, f_unity_khz=279.08, pm_deg=48.95"
@@ -99,6 +99,13 @@ def test_bench_missing_from_every_holder_is_a_gap():
     runs = plan_runs([config], cases=["slow_cold"], sweeps={"trim": None, "loop": ({"range_b": 0},)})
     assert [(run.bench, run.at, run.config) for run in runs] == [
         ("trim", {"vdd": 1.71}, "signoff/crossed.toml"), ("loop", {"range_b": 0}, None)]
+
+
+def test_noise_runs_at_the_case_supply_in_both_ranges():
+    config = Config("signoff/crossed.toml", {"slow_cold": CORNER}, ("noise",), ())
+    runs = plan_runs([config], cases=["slow_cold"], sweeps={"noise": ({"range_b": 0}, {"range_b": 1})})
+    assert [run.at for run in runs] == [{"vdd": 1.71, "range_b": 0}, {"vdd": 1.71, "range_b": 1}]
+    assert sim_command(runs[1])[8:12] == ["--at", "vdd=1.71", "--at", "range_b=1"]
 
 
 def test_bench_outside_the_plan_fails():

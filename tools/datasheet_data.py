@@ -10,6 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from licurve.noise import NOISE_HZ  # noqa: E402
 from licurve.spice import SimulationError, finite_number, parse_sweep_file, read_wrdata  # noqa: E402
 from licurve.trim import RANGE_A_TEMPS_C, RANGE_B_TEMPS_C, pick_code, read_codes, read_trimmed  # noqa: E402
 
@@ -26,8 +27,7 @@ def log_grid(start, stop, per_decade):
     return [start * 10 ** (k / per_decade) for k in range(count + 1)]
 
 
-# The sweeps of benches/noise.sp and benches/psrr.sp
-NOISE_HZ = log_grid(10.0, 1e7, 20)
+# The sweep of benches/psrr.sp
 PSRR_HZ = log_grid(10.0, 1e8, 20)
 STARTUP_END_S = 60e-6
 
