@@ -466,14 +466,140 @@ locked corners (psrr bench). The 50 dB design target is not reached.
 Output noise
 ------------
 
+The noise bench trims the die first (code search at 27 C and 1.8 V) and then runs ``.noise`` at the
+row's corner, supply and range with that code. At 10 kHz the output noise is mostly MOS noise of
+the core loop, multiplied by the gain of about ten from the amplifier's input to VREF, and it grows
+with absolute temperature.
+
+First circuit at fast_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
 The noise bench read 454 nV/rtHz at fast_hot with the amplifier's bias at one core unit (3.6 uA of
-tail). The input pair led
-(about 220 nV/rtHz each at VREF, much of it thermal at 10 kHz), then the core and output mirror
-units (170), the turnaround (90), the amplifier load (80 each), the I_C source (70) and the divider
-diode (70). A 400/4 um pair instead of 300/3 um gave only 442 nV/rtHz and cost 6 degrees of phase
-margin at slow_cold. Fix: the bias at one and a half units (5.4 uA of tail, tail units 18/1.2 um), which
-gave 421 nV/rtHz at fast_hot with the tail 61 mV beyond saturation and 53.6 degrees of phase
-margin at slow_cold.
+tail). The input pair led (about 220 nV/rtHz each at VREF, much of it thermal at 10 kHz). A 400/4 um
+pair instead of 300/3 um gave only 442 nV/rtHz and cost 6 degrees of phase margin at slow_cold. Fix:
+the bias at one and a half units (5.4 uA of tail), which gave 421 nV/rtHz at fast_hot.
+
+Slow transistors at 125 C
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the 5.4 uA tail the noise missed 450 nV/rtHz where slow transistors and high resistance meet
+125 C: 461.8 to 462.9 nV/rtHz at code 18 over both supplies and ranges (``crossed.noise_slow_hot``).
+High resistance lowers the core current and the devices' gm, and the only hot sign-off corner pairs
+125 C with fast transistors and low resistance, where the noise is least. The budget below splits
+the density at ss, high resistance, 1.71 V, 125 C, code 18 and Range A into the per-device ``.noise``
+contributions of the whole IP (scratch deck of the noise bench's circuit, drawn cells extracted).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Share
+     - 5.4 uA tail
+     - 8.1 uA tail
+   * - Input pair, thermal
+     - 255.6 nV/rtHz (30.6%)
+     - 211.7 nV/rtHz (23.9%)
+   * - Input pair, flicker
+     - 157.7 (11.7%)
+     - 156.9 (13.1%)
+   * - Amplifier load, tail and second stage
+     - 120.5 (6.8%)
+     - 101.0 (5.4%)
+   * - Core mirror units and cascodes
+     - 157.0 (11.6%)
+     - 156.9 (13.1%)
+   * - Output branch units and cascode
+     - 89.6 (3.8%)
+     - 89.6 (4.3%)
+   * - Turnaround, feedback and I_C source
+     - 155.0 (11.3%)
+     - 154.6 (12.7%)
+   * - Divider
+     - 95.2 (4.3%)
+     - 95.0 (4.8%)
+   * - Q1, Q2, Q3
+     - 120.4, 96.6, 13.9 (11.3%)
+     - 120.4, 96.6, 13.9 (12.8%)
+   * - Matched resistors
+     - 115.1 (6.2%)
+     - 115.1 (7.0%)
+   * - Ladder
+     - 73.1 (2.5%)
+     - 73.1 (2.8%)
+   * - Bias copies, start-up
+     - 12.1 (0.1%)
+     - 12.0 (0.1%)
+   * - Total
+     - 461.8
+     - 433.5
+
+The pair works in weak inversion, so its thermal noise at the input is n VT sqrt(2q / I) and only
+its current lowers it. The fix raises the tail to 8.1 uA with the same core-derived 2.7 uA on
+``ibn`` (a tail of nine units on a diode of three), which costs 2.6 uA of supply at tt. Four
+attempts led there:
+
+1. The bias copy at 90/4 um (4.05 uA on ``ibn``, 8.1 uA of tail at the old density): 432.2 nV/rtHz,
+   but the tail fell to 36 mV beyond saturation at ff, 125 C, 1.71 V (row: 50 mV), because the pair's
+   VGS rose by 16 mV, and the phase margin at ff, -40 C, 1.71 V fell from 50.2 to 45.7 degrees.
+2. The tail at a third of the density and the zero resistor at l=56: 430.5 nV/rtHz, the tail at
+   58.8 mV and 58.9 degrees or more at every corner. The load kept its 20/20 um, so at half the
+   tail it ran at 1.5 times the density that balances the second stage, and A - B drifted by
+   0.029 mV over 0 to 70 C at tt against 0.007 mV before. The Range A slopes moved with it (slow_cold
+   15.9 to 17.3 ppm/C, fast_hot 26.8 to 23.5 ppm/C). Dropped for the drift.
+3. The load at 30/20 um, which restores the balance and the slopes (every trimmed TC within
+   0.05 ppm/C of the 5.4 uA circuit at tt, slow_cold, fast_hot and both crossed corners): the
+   start-up at slow_cold in Range A grew from 10.5 to 19.7 us (row: 20 us). Within the 20 us the
+   divider's kick overcharged ``din`` to 1.45 V, the divider came up above its current, and the core
+   kick fired once more while the loop recovered.
+4. The Miller capacitor at 12 units (21.6 pF) and the zero resistor at l=52, kept. A capacitor of
+   9 to 13 units and a resistor of l=48 to 60 trade supply rejection at ff, 125 C, 1.71 V (40.0 to
+   40.3 dB) against phase margin (45 to 66 degrees). The start-up at slow_cold does not follow
+   either in a simple way (below).
+
+Kept design at every crossing of supply and temperature with tt, ss and ff (R and C as the sign-off
+corners pair them), at the code of the trim search, both ranges, drawn cells extracted (scratch
+configuration of the noise bench, one run a point):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process
+     - -40 C
+     - 27 C
+     - 125 C
+     - Code
+   * - tt, 1.71 and 1.89 V
+     - 328.6 to 328.9 (344.4 to 344.7 before)
+     - 358.1 to 358.6 (378.3 to 378.7)
+     - 413.1 to 414.2 (439.1 to 440.1)
+     - 16
+   * - ss, R and C high
+     - 332.4 to 332.8 (350.3 to 350.7)
+     - 368.2 to 368.9 (390.6 to 391.2)
+     - 433.5 to 434.8 (461.8 to 462.9)
+     - 18
+   * - ff, R and C low
+     - 322.9 to 323.1 (336.7 to 336.9)
+     - 346.4 to 346.8 (364.4 to 364.7)
+     - 391.6 to 393.1 (415.1 to 416.6)
+     - 14
+
+Every figure is in nV/rtHz, and Range B reads at most 0.5 nV/rtHz above Range A. The same scratch
+configuration read, before and after: phase margin 50.2 and 63.2 degrees at the least (ff, -40 C,
+1.71 V, Range B), supply rejection at ff, 125 C, 1.71 V 40.0 and 40.1 dB, the tail 61.0 and 58.9 mV
+beyond saturation there, the supply current at tt 49.1 and 51.7 uA, and start-up at most 11.4 and
+11.6 us over ten corners (the locked three, slow_hot, ff at 125 C and at -40 C at 1.71 V, both
+crossed resistor corners, sf and fs) in both ranges.
+
+Start-up at slow_cold against the supply
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The start-up at ss, high resistance and -40 C depends on the supply in a way no single change
+orders. The circuit with the 5.4 uA tail settles in Range A 10.5, 11.4, 18.2, 14.2 and 16.2 us after
+the ramp at 1.71, 1.75, 1.80, 1.85 and 1.89 V, and the kept circuit 9.8, 13.0, 14.3, 17.2 and 18.4 us
+(scratch configuration of the start-up bench). In each slow case the divider's kick, a copy of
+the gate line, overcharges ``din`` while the core kick is toggling, the divider overshoots, and the
+core kick fires once more. The row is judged at the corner's own 1.71 V and holds, but less than
+2 us is left at 1.89 V.
 
 Amplifier offset drift
 ----------------------

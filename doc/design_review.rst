@@ -204,3 +204,9 @@ missed, is on the pending list.
      - ``make sim`` and ``make test`` install NumPy and pytest first, and the README gives the run
        time of ``make test``.
      - ``.ci/run`` on a clean clone with an empty HOME.
+   * - N1
+     - Output noise at ss, high resistance, 125 C, code 18: 461.8 to 462.9 nV/rtHz, a case no
+       sign-off corner ran.
+     - Serious
+     - Tail at 8.1 uA, load 30/20 um, Miller capacitor 21.6 pF, zero resistor l=52.
+     - ``crossed.noise_slow_hot``, ``crossed.stability_fast_cold``.

@@ -50,7 +50,7 @@ One subcircuit per file in `blocks/`, each device with the reason for its size b
 | licurve_pnp | Q1 (2 units), Q2 (16 units) and Q3 (2 units) |
 | licurve_rmatch | R1 (two strings of 48 short units), R2A and R2B (41 long units and a 31 um tail each), R_D (215 short units) |
 | licurve_inpair | nfet_01v8 input pair, 300/3 um each |
-| licurve_amp | tail and replica bias, input cascodes, lvt load, second stage, 16 pF Miller capacitor with a 46 kOhm zero resistor |
+| licurve_amp | tail of 8.1 uA and replica bias, input cascodes, lvt load, second stage, 21.6 pF Miller capacitor with a 49 kOhm zero resistor |
 | licurve_mirror | core and output mirrors with their cascodes, bias copies, cascode biases, turnaround with its feedback, pull-up and I_C source |
 | licurve_curv | divider of 2/19 um units with a level-shifted diode, its native cascode, 2 pF on din and the RANGE section |
 | licurve_trim | base R_B of 136 units and a 1.072 um tail, tap string of 31 steps of 27 units, 5-level pfet_01v8_lvt tap mux and bit buffers |
