@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from licurve import trim
-from licurve.spice import SimulationError, parse_print_file, parse_sweep_file, run_ngspice
+from licurve.spice import SimulationError, parse_print_file, parse_sweep_file
 
 # The tester trims every die once, at 27 C and the nominal supply, and the die keeps that code.
 NOMINAL_VDD = 1.8

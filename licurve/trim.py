@@ -7,7 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from licurve.boxtc import box_tc_ppm
-from licurve.spice import SimulationError, parse_print_file, parse_sweep_file, run_ngspice
+from licurve.spice import SimulationError, finite_number, parse_print_file, parse_sweep_file, run_ngspice
 
 TARGET_V = 1.200
 CODES = range(32)
@@ -315,12 +315,9 @@ def temperature_from_environment(environ):
     if not text:
         raise SimulationError("SIGNOFF_TEMP is not set")
     try:
-        temp_c = float(text)
+        return finite_number(text)
     except ValueError:
         raise SimulationError(f"SIGNOFF_TEMP {text!r} is not a temperature") from None
-    if not math.isfinite(temp_c):
-        raise SimulationError(f"SIGNOFF_TEMP {text!r} is not a temperature")
-    return temp_c
 
 
 def main(argv=None, environ=None):
