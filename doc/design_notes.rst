@@ -586,9 +586,10 @@ configuration of the noise bench, one run a point):
 Every figure is in nV/rtHz, and Range B reads at most 0.5 nV/rtHz above Range A. The same scratch
 configuration read, before and after: phase margin 50.2 and 63.2 degrees at the least (ff, -40 C,
 1.71 V, Range B), supply rejection at ff, 125 C, 1.71 V 40.0 and 40.1 dB, the tail 61.0 and 58.9 mV
-beyond saturation there, the supply current at tt 49.1 and 51.7 uA, and start-up at most 11.4 and
-11.6 us over ten corners (the locked three, slow_hot, ff at 125 C and at -40 C at 1.71 V, both
-crossed resistor corners, sf and fs) in both ranges.
+beyond saturation there and 55.0 and 50.7 mV at slow_hot (budget: 50 mV), the supply current at tt
+49.1 and 51.7 uA, and start-up at most 11.4 and 11.6 us over ten corners (the locked three,
+slow_hot, ff at 125 C and at -40 C at 1.71 V, both crossed resistor corners, sf and fs) in both
+ranges.
 
 Start-up at slow_cold against the supply
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
