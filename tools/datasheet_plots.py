@@ -135,7 +135,7 @@ def trim(data_dir, path):
     save(figure, path, sets)
 
 
-def spectrum(data_dir, path, name, column, model_column, ylabel, title, draw, model_match=None):
+def spectrum(data_dir, path, name, column, model_column, ylabel, title, draw, codes, model_match=None):
     sets = tables(name, data_dir)
     figure, axis = plt.subplots(figsize=SIZE_IN)
     plot = getattr(axis, draw)
@@ -150,7 +150,7 @@ def spectrum(data_dir, path, name, column, model_column, ylabel, title, draw, mo
              label=f"{corner}, model")
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel(ylabel)
-    axis.set_title(f"{title}, Range A, 5 pF load (transistors code 16, model trimmed code)", fontsize=9)
+    axis.set_title(f"{title}, Range A, 5 pF load ({codes})", fontsize=9)
     axis.grid(alpha=0.3, which="both")
     axis.legend(fontsize=7)
     save(figure, path, sets + [(MODEL_SET, model)])
@@ -158,12 +158,12 @@ def spectrum(data_dir, path, name, column, model_column, ylabel, title, draw, mo
 
 def noise(data_dir, path):
     spectrum(data_dir, path, "noise", "noise_nv_rthz", "noise_nv", "VREF noise (nV/rtHz)", "Output noise", "loglog",
-             {"source": "model"})
+             "trimmed code", {"source": "model"})
 
 
 def psrr(data_dir, path):
     spectrum(data_dir, path, "psrr", "rejection_db", "psrr_db", "supply rejection (dB)", "Supply to VREF",
-             "semilogx")
+             "semilogx", "transistors code 16, model trimmed code")
 
 
 def startup(data_dir, path):
