@@ -3,11 +3,12 @@ Crossings run
 
 The sign-off corners pair slow transistors with high resistance and fast transistors with low
 resistance. Before the corners count as closed, every testbench is run once, without mismatch, at
-the crossings that the specification's ranges allow. These are slow and cold, fast and hot at the
-low supply, and each transistor corner against the opposite resistor corner.
+the crossings that the specification's ranges allow. These are slow and cold, slow and hot, fast and
+hot and fast and cold at the low supply, and each transistor corner against the opposite resistor
+corner.
 
-This note was written by ``make crossings`` on commit ``b31062b``, from a clean tree. Each run is
-one ``signoff sim`` on one core, two runs went at a time, and the whole set took 9.2 minutes. A run
+This note was written by ``make crossings`` on commit ``238f41a``, from a clean tree. Each run is
+one ``signoff sim`` on one core, two runs went at a time, and the whole set took 30.6 minutes. A run
 fails when it prints no figure line, an unreadable one, or a line without a figure that a row names,
 and a bench that no configuration with the case lists fails without being run.
 
@@ -21,23 +22,33 @@ and a bench that no configuration with the case lists fails without being run.
      - Failed
      - Not run
    * - slow_cold
-     - 15
-     - 15
+     - 16
+     - 16
      - 0
      - 0
    * - fast_hot_low_supply
-     - 15
-     - 15
+     - 16
+     - 16
      - 0
      - 0
    * - ss_low_res
-     - 15
-     - 15
+     - 16
+     - 16
      - 0
      - 0
    * - ff_high_res
-     - 15
-     - 15
+     - 16
+     - 16
+     - 0
+     - 0
+   * - slow_hot
+     - 16
+     - 16
+     - 0
+     - 0
+   * - fast_cold_low_supply
+     - 16
+     - 16
      - 0
      - 0
 
@@ -70,7 +81,7 @@ The case has ss transistors, high resistance and capacitance, 1.71 V and -40 C. 
      - met
    * - dc
      - ``idd_ua``
-     - 32.705
+     - 34.531
      -
      -
    * - dc
@@ -95,27 +106,27 @@ The case has ss transistors, high resistance and capacitance, 1.71 V and -40 C. 
      - met
    * - trim
      - ``span_up_mv``
-     - 45.19
+     - 45.188
      - licurve.trim_span_up: at least 45 mV
      - met
    * - trim
      - ``tc_a_ppm``
-     - 15.898
+     - 15.915
      - licurve.tc_range_a_mismatch: at most 20 ppm/C
      - met
    * - trim
      - ``tc_a_ppm``
-     - 15.898
+     - 15.915
      - licurve.tc_range_a: at most 20 ppm/C
      - met
    * - trim
      - ``tc_b_ppm``
-     - 15.678
+     - 15.686
      - licurve.tc_range_b_mismatch: at most 40 ppm/C
      - met
    * - trim
      - ``tc_b_ppm``
-     - 15.678
+     - 15.686
      - licurve.tc_range_b: at most 40 ppm/C
      - met
    * - trim
@@ -123,14 +134,29 @@ The case has ss transistors, high resistance and capacitance, 1.71 V and -40 C. 
      - -1.0451
      -
      -
-   * - noise
+   * - noise, range_b=0
+     - ``code``
+     - 18
+     -
+     -
+   * - noise, range_b=0
      - ``vn_10k_nv``
-     - 347.99
+     - 332.35
+     - licurve.noise: at most 450 nV/rtHz
+     - met
+   * - noise, range_b=1
+     - ``code``
+     - 18
+     -
+     -
+   * - noise, range_b=1
+     - ``vn_10k_nv``
+     - 332.52
      - licurve.noise: at most 450 nV/rtHz
      - met
    * - psrr
      - ``vref_db``
-     - -43.382
+     - -43.704
      -
      -
    * - psrr
@@ -140,67 +166,67 @@ The case has ss transistors, high resistance and capacitance, 1.71 V and -40 C. 
      -
    * - psrr
      - ``psrr_10k_db``
-     - 43.382
+     - 43.704
      - licurve.psrr: at least 40 dB
      - met
    * - loop, range_b=0
      - ``t0_db``
-     - 103.72
+     - 103.83
      -
      -
    * - loop, range_b=0
      - ``f_unity_khz``
-     - 342.93
+     - 418.28
      -
      -
    * - loop, range_b=0
      - ``pm_deg``
-     - 54.605
+     - 68.174
      - licurve.stability: at least 50 deg
      - met
    * - loop, range_b=1
      - ``t0_db``
-     - 103.72
+     - 103.83
      -
      -
    * - loop, range_b=1
      - ``f_unity_khz``
-     - 339.12
+     - 410.08
      -
      -
    * - loop, range_b=1
      - ``pm_deg``
-     - 53.567
+     - 67.265
      - licurve.stability: at least 50 deg
      - met
    * - startup, range_b=0
      - ``settle_us``
-     - 9.3891
+     - 9.7985
      - licurve.startup: at most 20 us
      - met
    * - startup, range_b=1
      - ``settle_us``
-     - 11.428
+     - 11.591
      - licurve.startup: at most 20 us
      - met
    * - supply
      - ``idd_avg``
-     - -3.2705e-05
+     - -3.4531e-05
      -
      -
    * - supply
      - ``idd_ua``
-     - 32.705
+     - 34.531
      -
      -
    * - divider
      - ``ratio_27c``
-     - 0.046844
+     - 0.046843
      -
      -
    * - divider
      - ``exponent``
-     - 0.93686
+     - 0.93689
      -
      -
    * - divloop, range_b=0
@@ -230,12 +256,12 @@ The case has ss transistors, high resistance and capacitance, 1.71 V and -40 C. 
      -
    * - headroom
      - ``out_unit_mv``
-     - 93.432
+     - 93.433
      -
      -
    * - headroom
      - ``base_cascode_mv``
-     - 293.54
+     - 293.53
      -
      -
    * - headroom
@@ -255,12 +281,12 @@ The case has ss transistors, high resistance and capacitance, 1.71 V and -40 C. 
      -
    * - headroom
      - ``feedback_cascode_mv``
-     - 611.72
+     - 611.71
      -
      -
    * - headroom
      - ``pullup_mv``
-     - 759.27
+     - 759.26
      -
      -
    * - headroom
@@ -275,12 +301,12 @@ The case has ss transistors, high resistance and capacitance, 1.71 V and -40 C. 
      -
    * - headroom
      - ``tail_mv``
-     - 199.93
+     - 195.1
      -
      -
    * - falsestate, range_b=0
      - ``vref_v``
-     - 1.189
+     - 1.1891
      - licurve.false_state: 1.15 to 1.25 V
      - met
    * - falsestate, range_b=0
@@ -290,7 +316,7 @@ The case has ss transistors, high resistance and capacitance, 1.71 V and -40 C. 
      -
    * - falsestate, range_b=0
      - ``core_ab_mv``
-     - 1.0518
+     - 1.0509
      -
      -
    * - falsestate, range_b=1
@@ -305,7 +331,7 @@ The case has ss transistors, high resistance and capacitance, 1.71 V and -40 C. 
      -
    * - falsestate, range_b=1
      - ``core_ab_mv``
-     - 1.0525
+     - 1.0516
      -
      -
 
@@ -331,7 +357,7 @@ The case has ff transistors, low resistance and capacitance, 1.71 V and 125 C. I
      - met
    * - dc
      - ``idd_ua``
-     - 79.433
+     - 83.15
      -
      -
    * - dc
@@ -356,17 +382,17 @@ The case has ff transistors, low resistance and capacitance, 1.71 V and 125 C. I
      - met
    * - trim
      - ``span_up_mv``
-     - 58.137
+     - 58.136
      - licurve.trim_span_up: at least 45 mV
      - met
    * - trim
      - ``tc_a_ppm``
-     - 24.81
+     - 24.785
      - licurve.tc_range_a: at most 20 ppm/C
      - missed
    * - trim
      - ``tc_b_ppm``
-     - 32.962
+     - 32.952
      - licurve.tc_range_b: at most 40 ppm/C
      - met
    * - trim
@@ -374,14 +400,29 @@ The case has ff transistors, low resistance and capacitance, 1.71 V and 125 C. I
      - -1.0935
      -
      -
-   * - noise
+   * - noise, range_b=0
+     - ``code``
+     - 14
+     -
+     -
+   * - noise, range_b=0
      - ``vn_10k_nv``
-     - 420.35
+     - 391.57
+     - licurve.noise: at most 450 nV/rtHz
+     - met
+   * - noise, range_b=1
+     - ``code``
+     - 14
+     -
+     -
+   * - noise, range_b=1
+     - ``vn_10k_nv``
+     - 391.67
      - licurve.noise: at most 450 nV/rtHz
      - met
    * - psrr
      - ``vref_db``
-     - -40.004
+     - -40.085
      -
      -
    * - psrr
@@ -391,62 +432,62 @@ The case has ff transistors, low resistance and capacitance, 1.71 V and 125 C. I
      -
    * - psrr
      - ``psrr_10k_db``
-     - 40.004
+     - 40.085
      - licurve.psrr: at least 40 dB
      - met
    * - psrr
      - ``psrr_10k_db``
-     - 40.004
+     - 40.085
      - crossed.psrr_hot_low_supply: at least 40 dB
      - met
    * - loop, range_b=0
      - ``t0_db``
-     - 94.57
+     - 94.531
      -
      -
    * - loop, range_b=0
      - ``f_unity_khz``
-     - 800.77
+     - 1392.9
      -
      -
    * - loop, range_b=0
      - ``pm_deg``
-     - 78.618
+     - 69.114
      - licurve.stability: at least 50 deg
      - met
    * - loop, range_b=1
      - ``t0_db``
-     - 94.429
+     - 94.389
      -
      -
    * - loop, range_b=1
      - ``f_unity_khz``
-     - 785.41
+     - 1367.9
      -
      -
    * - loop, range_b=1
      - ``pm_deg``
-     - 78.671
+     - 69.711
      - licurve.stability: at least 50 deg
      - met
    * - startup, range_b=0
      - ``settle_us``
-     - 7.7787
+     - 8.3512
      - licurve.startup: at most 20 us
      - met
    * - startup, range_b=1
      - ``settle_us``
-     - 5.9603
+     - 6.3048
      - licurve.startup: at most 20 us
      - met
    * - supply
      - ``idd_avg``
-     - -7.9433e-05
+     - -8.315e-05
      -
      -
    * - supply
      - ``idd_ua``
-     - 79.433
+     - 83.15
      -
      -
    * - divider
@@ -456,7 +497,7 @@ The case has ff transistors, low resistance and capacitance, 1.71 V and 125 C. I
      -
    * - divider
      - ``exponent``
-     - 0.98049
+     - 0.98051
      -
      -
    * - divloop, range_b=0
@@ -501,7 +542,7 @@ The case has ff transistors, low resistance and capacitance, 1.71 V and 125 C. I
      - met
    * - headroom
      - ``base_cascode_mv``
-     - 135.68
+     - 135.67
      - crossed.base_cascode_margin: at least 50 mV
      - met
    * - headroom
@@ -526,7 +567,7 @@ The case has ff transistors, low resistance and capacitance, 1.71 V and 125 C. I
      - met
    * - headroom
      - ``pullup_mv``
-     - 158.96
+     - 158.95
      - crossed.pullup_margin: at least 100 mV
      - met
    * - headroom
@@ -541,7 +582,7 @@ The case has ff transistors, low resistance and capacitance, 1.71 V and 125 C. I
      - met
    * - headroom
      - ``tail_mv``
-     - 61.049
+     - 58.851
      - crossed.tail_margin: at least 50 mV
      - met
    * - falsestate, range_b=0
@@ -561,7 +602,7 @@ The case has ff transistors, low resistance and capacitance, 1.71 V and 125 C. I
      -
    * - falsestate, range_b=0
      - ``core_ab_mv``
-     - 1.0566
+     - 1.0564
      -
      -
    * - falsestate, range_b=1
@@ -581,7 +622,7 @@ The case has ff transistors, low resistance and capacitance, 1.71 V and 125 C. I
      -
    * - falsestate, range_b=1
      - ``core_ab_mv``
-     - 1.0607
+     - 1.0605
      -
      -
 
@@ -609,7 +650,7 @@ The case has ss transistors, low resistance and capacitance, 1.8 V and 27 C. Its
      - met
    * - dc
      - ``idd_ua``
-     - 59.859
+     - 62.847
      -
      -
    * - dc
@@ -619,7 +660,7 @@ The case has ss transistors, low resistance and capacitance, 1.8 V and 27 C. Its
      - met
    * - trim
      - ``vref_v``
-     - 1.2019
+     - 1.202
      -
      -
    * - trim
@@ -634,42 +675,57 @@ The case has ss transistors, low resistance and capacitance, 1.8 V and 27 C. Its
      - met
    * - trim
      - ``span_up_mv``
-     - 63.233
+     - 63.231
      - licurve.trim_span_up: at least 45 mV
      - met
    * - trim
      - ``tc_a_ppm``
-     - 19.307
+     - 19.299
      - licurve.tc_range_a: at most 20 ppm/C
      - met
    * - trim
      - ``tc_a_ppm``
-     - 19.307
+     - 19.299
      - crossed.tc_range_a_crossed: at most 20 ppm/C
      - met
    * - trim
      - ``tc_b_ppm``
-     - 19.18
+     - 19.192
      - licurve.tc_range_b: at most 40 ppm/C
      - met
    * - trim
      - ``tc_b_ppm``
-     - 19.18
+     - 19.192
      - crossed.tc_range_b_crossed: at most 40 ppm/C
      - met
    * - trim
      - ``range_step_mv``
-     - -1.0999
+     - -1.0998
      -
      -
-   * - noise
+   * - noise, range_b=0
+     - ``code``
+     - 12
+     -
+     -
+   * - noise, range_b=0
      - ``vn_10k_nv``
-     - 353.21
+     - 326.26
+     - licurve.noise: at most 450 nV/rtHz
+     - met
+   * - noise, range_b=1
+     - ``code``
+     - 12
+     -
+     -
+   * - noise, range_b=1
+     - ``vn_10k_nv``
+     - 326.31
      - licurve.noise: at most 450 nV/rtHz
      - met
    * - psrr
      - ``vref_db``
-     - -44.305
+     - -44.483
      -
      -
    * - psrr
@@ -679,62 +735,62 @@ The case has ss transistors, low resistance and capacitance, 1.8 V and 27 C. Its
      -
    * - psrr
      - ``psrr_10k_db``
-     - 44.305
+     - 44.483
      - licurve.psrr: at least 40 dB
      - met
    * - loop, range_b=0
      - ``t0_db``
-     - 104
+     - 104.09
      -
      -
    * - loop, range_b=0
      - ``f_unity_khz``
-     - 624.39
+     - 926.99
      -
      -
    * - loop, range_b=0
      - ``pm_deg``
-     - 68.296
+     - 74.85
      - licurve.stability: at least 50 deg
      - met
    * - loop, range_b=1
      - ``t0_db``
-     - 104.01
+     - 104.09
      -
      -
    * - loop, range_b=1
      - ``f_unity_khz``
-     - 614.59
+     - 907.42
      -
      -
    * - loop, range_b=1
      - ``pm_deg``
-     - 67.813
+     - 74.974
      - licurve.stability: at least 50 deg
      - met
    * - startup, range_b=0
      - ``settle_us``
-     - 8.0764
+     - 8.4983
      - licurve.startup: at most 20 us
      - met
    * - startup, range_b=1
      - ``settle_us``
-     - 6.5825
+     - 6.8755
      - licurve.startup: at most 20 us
      - met
    * - supply
      - ``idd_avg``
-     - -5.9859e-05
+     - -6.2847e-05
      -
      -
    * - supply
      - ``idd_ua``
-     - 59.859
+     - 62.847
      -
      -
    * - divider
      - ``ratio_27c``
-     - 0.065454
+     - 0.065453
      -
      -
    * - divider
@@ -784,12 +840,12 @@ The case has ss transistors, low resistance and capacitance, 1.8 V and 27 C. Its
      -
    * - headroom
      - ``base_cascode_mv``
-     - 301.13
+     - 301.12
      -
      -
    * - headroom
      - ``ic_source_mv``
-     - 379.02
+     - 379.01
      -
      -
    * - headroom
@@ -799,7 +855,7 @@ The case has ss transistors, low resistance and capacitance, 1.8 V and 27 C. Its
      -
    * - headroom
      - ``feedback_mv``
-     - 195.46
+     - 195.47
      -
      -
    * - headroom
@@ -824,7 +880,7 @@ The case has ss transistors, low resistance and capacitance, 1.8 V and 27 C. Its
      -
    * - headroom
      - ``tail_mv``
-     - 132.19
+     - 129.22
      -
      -
    * - falsestate, range_b=0
@@ -844,7 +900,7 @@ The case has ss transistors, low resistance and capacitance, 1.8 V and 27 C. Its
      -
    * - falsestate, range_b=0
      - ``core_ab_mv``
-     - 1.0322
+     - 1.0314
      -
      -
    * - falsestate, range_b=1
@@ -864,7 +920,7 @@ The case has ss transistors, low resistance and capacitance, 1.8 V and 27 C. Its
      -
    * - falsestate, range_b=1
      - ``core_ab_mv``
-     - 1.0332
+     - 1.0325
      -
      -
 
@@ -890,7 +946,7 @@ The case has ff transistors, high resistance and capacitance, 1.8 V and 27 C. It
      - met
    * - dc
      - ``idd_ua``
-     - 41.85
+     - 44.136
      -
      -
    * - dc
@@ -915,27 +971,27 @@ The case has ff transistors, high resistance and capacitance, 1.8 V and 27 C. It
      - met
    * - trim
      - ``span_up_mv``
-     - 42.312
+     - 42.31
      - licurve.trim_span_up: at least 45 mV
      - missed
    * - trim
      - ``tc_a_ppm``
-     - 4.1885
+     - 4.2151
      - licurve.tc_range_a: at most 20 ppm/C
      - met
    * - trim
      - ``tc_a_ppm``
-     - 4.1885
+     - 4.2151
      - crossed.tc_range_a_crossed: at most 20 ppm/C
      - met
    * - trim
      - ``tc_b_ppm``
-     - 12.269
+     - 12.244
      - licurve.tc_range_b: at most 40 ppm/C
      - met
    * - trim
      - ``tc_b_ppm``
-     - 12.269
+     - 12.244
      - crossed.tc_range_b_crossed: at most 40 ppm/C
      - met
    * - trim
@@ -943,14 +999,29 @@ The case has ff transistors, high resistance and capacitance, 1.8 V and 27 C. It
      - -1.0665
      -
      -
-   * - noise
+   * - noise, range_b=0
+     - ``code``
+     - 21
+     -
+     -
+   * - noise, range_b=0
      - ``vn_10k_nv``
-     - 404.33
+     - 391.5
+     - licurve.noise: at most 450 nV/rtHz
+     - met
+   * - noise, range_b=1
+     - ``code``
+     - 21
+     -
+     -
+   * - noise, range_b=1
+     - ``vn_10k_nv``
+     - 391.75
      - licurve.noise: at most 450 nV/rtHz
      - met
    * - psrr
      - ``vref_db``
-     - -43.542
+     - -43.85
      -
      -
    * - psrr
@@ -960,57 +1031,57 @@ The case has ff transistors, high resistance and capacitance, 1.8 V and 27 C. It
      -
    * - psrr
      - ``psrr_10k_db``
-     - 43.542
+     - 43.85
      - licurve.psrr: at least 40 dB
      - met
    * - loop, range_b=0
      - ``t0_db``
-     - 101.02
+     - 101.03
      -
      -
    * - loop, range_b=0
      - ``f_unity_khz``
-     - 381.83
+     - 563.91
      -
      -
    * - loop, range_b=0
      - ``pm_deg``
-     - 68.914
+     - 79.056
      - licurve.stability: at least 50 deg
      - met
    * - loop, range_b=1
      - ``t0_db``
-     - 100.98
+     - 100.99
      -
      -
    * - loop, range_b=1
      - ``f_unity_khz``
-     - 376.21
+     - 550.45
      -
      -
    * - loop, range_b=1
      - ``pm_deg``
-     - 68.164
+     - 78.892
      - licurve.stability: at least 50 deg
      - met
    * - startup, range_b=0
      - ``settle_us``
-     - 9.581
+     - 9.8834
      - licurve.startup: at most 20 us
      - met
    * - startup, range_b=1
      - ``settle_us``
-     - 8.6529
+     - 9.2249
      - licurve.startup: at most 20 us
      - met
    * - supply
      - ``idd_avg``
-     - -4.185e-05
+     - -4.4136e-05
      -
      -
    * - supply
      - ``idd_ua``
-     - 41.85
+     - 44.136
      -
      -
    * - divider
@@ -1020,7 +1091,7 @@ The case has ff transistors, high resistance and capacitance, 1.8 V and 27 C. It
      -
    * - divider
      - ``exponent``
-     - 0.8832
+     - 0.88324
      -
      -
    * - divloop, range_b=0
@@ -1100,12 +1171,12 @@ The case has ff transistors, high resistance and capacitance, 1.8 V and 27 C. It
      -
    * - headroom
      - ``divider_cascode_mv``
-     - 574.04
+     - 574.03
      -
      -
    * - headroom
      - ``tail_mv``
-     - 168.74
+     - 164.02
      -
      -
    * - falsestate, range_b=0
@@ -1125,7 +1196,7 @@ The case has ff transistors, high resistance and capacitance, 1.8 V and 27 C. It
      -
    * - falsestate, range_b=0
      - ``core_ab_mv``
-     - 1.0734
+     - 1.0736
      -
      -
    * - falsestate, range_b=1
@@ -1145,6 +1216,560 @@ The case has ff transistors, high resistance and capacitance, 1.8 V and 27 C. It
      -
    * - falsestate, range_b=1
      - ``core_ab_mv``
-     - 1.0747
+     - 1.0749
      -
      -
+
+slow_hot
+--------
+
+The case has ss transistors, high resistance and capacitance, 1.71 V and 125 C. Its runs come from
+``signoff/crossed.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 18 12 40 16
+
+   * - Bench
+     - Figure
+     - Value
+     - Limit
+     - Verdict
+   * - dc
+     - ``vref_v``
+     - 1.1883
+     - licurve.vref_corners: 1.17 to 1.23 V
+     - met
+   * - dc
+     - ``idd_ua``
+     - 58.237
+     -
+     -
+   * - dc
+     - ``kick_na``
+     - 0.00013932
+     - licurve.divider_kick: at most 1 nA
+     - met
+   * - trim
+     - ``vref_v``
+     - 1.1997
+     -
+     -
+   * - trim
+     - ``code``
+     - 18
+     -
+     -
+   * - trim
+     - ``span_down_mv``
+     - 48.206
+     - licurve.trim_span_down: at least 45 mV
+     - met
+   * - trim
+     - ``span_up_mv``
+     - 45.188
+     - licurve.trim_span_up: at least 45 mV
+     - met
+   * - trim
+     - ``tc_a_ppm``
+     - 15.915
+     - licurve.tc_range_a: at most 20 ppm/C
+     - met
+   * - trim
+     - ``tc_b_ppm``
+     - 15.686
+     - licurve.tc_range_b: at most 40 ppm/C
+     - met
+   * - trim
+     - ``range_step_mv``
+     - -1.0451
+     -
+     -
+   * - noise, range_b=0
+     - ``code``
+     - 18
+     -
+     -
+   * - noise, range_b=0
+     - ``vn_10k_nv``
+     - 433.54
+     - licurve.noise: at most 450 nV/rtHz
+     - met
+   * - noise, range_b=0
+     - ``vn_10k_nv``
+     - 433.54
+     - crossed.noise_slow_hot: at most 450 nV/rtHz
+     - met
+   * - noise, range_b=1
+     - ``code``
+     - 18
+     -
+     -
+   * - noise, range_b=1
+     - ``vn_10k_nv``
+     - 434.05
+     - licurve.noise: at most 450 nV/rtHz
+     - met
+   * - noise, range_b=1
+     - ``vn_10k_nv``
+     - 434.05
+     - crossed.noise_slow_hot: at most 450 nV/rtHz
+     - met
+   * - psrr
+     - ``vref_db``
+     - -41.567
+     -
+     -
+   * - psrr
+     - ``input_db``
+     - 0
+     -
+     -
+   * - psrr
+     - ``psrr_10k_db``
+     - 41.567
+     - licurve.psrr: at least 40 dB
+     - met
+   * - loop, range_b=0
+     - ``t0_db``
+     - 100.26
+     -
+     -
+   * - loop, range_b=0
+     - ``f_unity_khz``
+     - 923.88
+     -
+     -
+   * - loop, range_b=0
+     - ``pm_deg``
+     - 78.059
+     - licurve.stability: at least 50 deg
+     - met
+   * - loop, range_b=1
+     - ``t0_db``
+     - 100.22
+     -
+     -
+   * - loop, range_b=1
+     - ``f_unity_khz``
+     - 905.08
+     -
+     -
+   * - loop, range_b=1
+     - ``pm_deg``
+     - 78.619
+     - licurve.stability: at least 50 deg
+     - met
+   * - startup, range_b=0
+     - ``settle_us``
+     - 11.583
+     - licurve.startup: at most 20 us
+     - met
+   * - startup, range_b=1
+     - ``settle_us``
+     - 9.7645
+     - licurve.startup: at most 20 us
+     - met
+   * - supply
+     - ``idd_avg``
+     - -5.8237e-05
+     -
+     -
+   * - supply
+     - ``idd_ua``
+     - 58.237
+     -
+     -
+   * - divider
+     - ``ratio_27c``
+     - 0.046843
+     -
+     -
+   * - divider
+     - ``exponent``
+     - 0.93689
+     -
+     -
+   * - divloop, range_b=0
+     - ``dc_db``
+     - -3.0761
+     -
+     -
+   * - divloop, range_b=0
+     - ``peak_db``
+     - -3.0761
+     - licurve.divider_loop: at most -3 dB
+     - met
+   * - divloop, range_b=1
+     - ``dc_db``
+     - -3.0586
+     -
+     -
+   * - divloop, range_b=1
+     - ``peak_db``
+     - -3.0586
+     - licurve.divider_loop: at most -3 dB
+     - met
+   * - headroom
+     - ``top_v``
+     - 1.3378
+     -
+     -
+   * - headroom
+     - ``out_unit_mv``
+     - 150.75
+     -
+     -
+   * - headroom
+     - ``base_cascode_mv``
+     - 187.88
+     -
+     -
+   * - headroom
+     - ``ic_source_mv``
+     - 271.88
+     -
+     -
+   * - headroom
+     - ``turnaround_mv``
+     - 307.46
+     -
+     -
+   * - headroom
+     - ``feedback_mv``
+     - 224.06
+     -
+     -
+   * - headroom
+     - ``feedback_cascode_mv``
+     - 295.18
+     -
+     -
+   * - headroom
+     - ``pullup_mv``
+     - 406.82
+     -
+     -
+   * - headroom
+     - ``degenerated_mv``
+     - 275.98
+     -
+     -
+   * - headroom
+     - ``divider_cascode_mv``
+     - 291.36
+     -
+     -
+   * - headroom
+     - ``tail_mv``
+     - 50.654
+     -
+     -
+   * - falsestate, range_b=0
+     - ``vref_v``
+     - 1.1806
+     - licurve.false_state: 1.15 to 1.25 V
+     - met
+   * - falsestate, range_b=0
+     - ``core_a_v``
+     - 0.53745
+     -
+     -
+   * - falsestate, range_b=0
+     - ``core_ab_mv``
+     - 1.0657
+     -
+     -
+   * - falsestate, range_b=1
+     - ``vref_v``
+     - 1.179
+     - licurve.false_state: 1.15 to 1.25 V
+     - met
+   * - falsestate, range_b=1
+     - ``core_a_v``
+     - 0.53745
+     -
+     -
+   * - falsestate, range_b=1
+     - ``core_ab_mv``
+     - 1.0676
+     -
+     -
+
+fast_cold_low_supply
+--------------------
+
+The case has ff transistors, low resistance and capacitance, 1.71 V and -40 C. Its runs come from
+``signoff/crossed.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 18 12 40 16
+
+   * - Bench
+     - Figure
+     - Value
+     - Limit
+     - Verdict
+   * - dc
+     - ``vref_v``
+     - 1.2041
+     - licurve.vref_corners: 1.17 to 1.23 V
+     - met
+   * - dc
+     - ``idd_ua``
+     - 47.446
+     -
+     -
+   * - dc
+     - ``kick_na``
+     - 5.3652e-13
+     - licurve.divider_kick: at most 1 nA
+     - met
+   * - trim
+     - ``vref_v``
+     - 1.2013
+     -
+     -
+   * - trim
+     - ``code``
+     - 14
+     -
+     -
+   * - trim
+     - ``span_down_mv``
+     - 62.015
+     - licurve.trim_span_down: at least 45 mV
+     - met
+   * - trim
+     - ``span_up_mv``
+     - 58.136
+     - licurve.trim_span_up: at least 45 mV
+     - met
+   * - trim
+     - ``tc_a_ppm``
+     - 24.785
+     - licurve.tc_range_a: at most 20 ppm/C
+     - missed
+   * - trim
+     - ``tc_b_ppm``
+     - 32.952
+     - licurve.tc_range_b: at most 40 ppm/C
+     - met
+   * - trim
+     - ``range_step_mv``
+     - -1.0935
+     -
+     -
+   * - noise, range_b=0
+     - ``code``
+     - 14
+     -
+     -
+   * - noise, range_b=0
+     - ``vn_10k_nv``
+     - 322.89
+     - licurve.noise: at most 450 nV/rtHz
+     - met
+   * - noise, range_b=1
+     - ``code``
+     - 14
+     -
+     -
+   * - noise, range_b=1
+     - ``vn_10k_nv``
+     - 322.93
+     - licurve.noise: at most 450 nV/rtHz
+     - met
+   * - psrr
+     - ``vref_db``
+     - -46.12
+     -
+     -
+   * - psrr
+     - ``input_db``
+     - 0
+     -
+     -
+   * - psrr
+     - ``psrr_10k_db``
+     - 46.12
+     - licurve.psrr: at least 40 dB
+     - met
+   * - loop, range_b=0
+     - ``t0_db``
+     - 103.62
+     -
+     -
+   * - loop, range_b=0
+     - ``f_unity_khz``
+     - 634.96
+     -
+     -
+   * - loop, range_b=0
+     - ``pm_deg``
+     - 63.852
+     - licurve.stability: at least 50 deg
+     - met
+   * - loop, range_b=0
+     - ``pm_deg``
+     - 63.852
+     - crossed.stability_fast_cold: at least 50 deg
+     - met
+   * - loop, range_b=1
+     - ``t0_db``
+     - 103.61
+     -
+     -
+   * - loop, range_b=1
+     - ``f_unity_khz``
+     - 623.01
+     -
+     -
+   * - loop, range_b=1
+     - ``pm_deg``
+     - 63.235
+     - licurve.stability: at least 50 deg
+     - met
+   * - loop, range_b=1
+     - ``pm_deg``
+     - 63.235
+     - crossed.stability_fast_cold: at least 50 deg
+     - met
+   * - startup, range_b=0
+     - ``settle_us``
+     - 6.0712
+     - licurve.startup: at most 20 us
+     - met
+   * - startup, range_b=1
+     - ``settle_us``
+     - 6.7982
+     - licurve.startup: at most 20 us
+     - met
+   * - supply
+     - ``idd_avg``
+     - -4.7446e-05
+     -
+     -
+   * - supply
+     - ``idd_ua``
+     - 47.446
+     -
+     -
+   * - divider
+     - ``ratio_27c``
+     - 0.060386
+     -
+     -
+   * - divider
+     - ``exponent``
+     - 0.98051
+     -
+     -
+   * - divloop, range_b=0
+     - ``dc_db``
+     - -3.4431
+     -
+     -
+   * - divloop, range_b=0
+     - ``peak_db``
+     - -3.4431
+     - licurve.divider_loop: at most -3 dB
+     - met
+   * - divloop, range_b=1
+     - ``dc_db``
+     - -3.4238
+     -
+     -
+   * - divloop, range_b=1
+     - ``peak_db``
+     - -3.4238
+     - licurve.divider_loop: at most -3 dB
+     - met
+   * - headroom
+     - ``top_v``
+     - 1.2837
+     -
+     -
+   * - headroom
+     - ``out_unit_mv``
+     - 107.9
+     -
+     -
+   * - headroom
+     - ``base_cascode_mv``
+     - 265.31
+     -
+     -
+   * - headroom
+     - ``ic_source_mv``
+     - 364.93
+     -
+     -
+   * - headroom
+     - ``turnaround_mv``
+     - 460.7
+     -
+     -
+   * - headroom
+     - ``feedback_mv``
+     - 178.26
+     -
+     -
+   * - headroom
+     - ``feedback_cascode_mv``
+     - 555.92
+     -
+     -
+   * - headroom
+     - ``pullup_mv``
+     - 686.65
+     -
+     -
+   * - headroom
+     - ``degenerated_mv``
+     - 405.31
+     -
+     -
+   * - headroom
+     - ``divider_cascode_mv``
+     - 405.67
+     -
+     -
+   * - headroom
+     - ``tail_mv``
+     - 209.81
+     -
+     -
+   * - falsestate, range_b=0
+     - ``vref_v``
+     - 1.1965
+     - licurve.false_state: 1.15 to 1.25 V
+     - met
+   * - falsestate, range_b=0
+     - ``core_a_v``
+     - 0.82333
+     -
+     -
+   * - falsestate, range_b=0
+     - ``core_ab_mv``
+     - 1.0435
+     -
+     -
+   * - falsestate, range_b=1
+     - ``vref_v``
+     - 1.1957
+     - licurve.false_state: 1.15 to 1.25 V
+     - met
+   * - falsestate, range_b=1
+     - ``core_a_v``
+     - 0.82333
+     -
+     -
+   * - falsestate, range_b=1
+     - ``core_ab_mv``
+     - 1.0443
+     -
+     -
+
+- trim printed every figure and exited with status 1.
