@@ -29,9 +29,9 @@ BENCH_SWEEPS = {
     "headroom": None,
     "falsestate": RANGES,
 }
-# Benches left out of the crossings, each with its reason
 # Benches whose rows are judged at both supplies, run at the case's own
 AT_CASE_SUPPLY = ("trim", "noise")
+# Benches left out of the crossings, each with its reason
 NOT_CROSSED = {
     "model": "the model is fitted to the transistors and judged against them at the locked corners, and its "
              "figures at a crossing would repeat the transistors' own",
