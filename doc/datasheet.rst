@@ -52,48 +52,52 @@ Corners verified                tt (1.8 V, 27 C), slow_cold (ss, resistor and ca
 =============================== ==================================================
 
 The temperature rows sweep -40 to 125 C at 1.71 and 1.89 V at every corner. The mismatch rows use
-20 fixed seeds at each of the three corners.
+20 fixed seeds at each of the three corners. The project's own rows add ss with low and ff with high
+resistance at 27 C, ff with low resistance at 125 C and at -40 C at 1.71 V, and ss with high
+resistance at 125 C and 1.71 V.
 
 Performance
 -----------
 
-Every row comes from ``.ci/run`` on a clean clone of commit e5979a8, through its ``signoff run
+Every row comes from ``.ci/run`` on a clean clone of commit 8a79eb4, through its ``signoff run
 signoff/licurve.toml`` (the locked rows, the mismatch rows and the model rows) and ``signoff run
-signoff/crossed.toml`` (the crossed corners, the headroom and ff at 125 C and 1.71 V). The
-false-state range adds both configurations. "Worst" is the figure nearest its limit over every
-corner, supply and sample that the row covers.
+signoff/crossed.toml`` (the crossed resistor corners, the headroom, ff at 125 C and at -40 C at
+1.71 V, and ss with high resistance at 125 C). The false-state range adds both configurations.
+"Worst" is the figure nearest its limit over every corner, supply and sample that the row covers.
 
 =============================================== ================= ======================== ====================== ============
 Row                                             Limit             Worst figure             Where                  Status
 =============================================== ================= ======================== ====================== ============
 VREF at code 16, untrimmed, tt                  1.185 to 1.215 V  1.2000 V                 tt                     met
 VREF at code 16, untrimmed                      1.170 to 1.230 V  1.1967 to 1.2217 V       three corners          met
-Trimmed VREF, mismatch run                      1.197 to 1.203 V  1.1981 to 1.2019 V       60 samples             met
+Trimmed VREF, mismatch run                      1.197 to 1.203 V  1.1980 to 1.2018 V       60 samples             met
 Trim span down                                  45 mV or more     48.2 mV                  slow_cold              met
 Trim span up                                    45 mV or more     45.2 mV                  slow_cold              met
 Range A box TC, trimmed                         20 ppm/C          26.8 ppm/C               fast_hot, 1.89 V       missed
 Range B box TC, Range A code                    40 ppm/C          35.8 ppm/C               fast_hot               met
-Range A box TC, trimmed (stretch)               8 ppm/C           0.28 ppm/C               tt                     met
-Output noise at 10 kHz                          450 nV/rtHz       422 nV/rtHz              fast_hot               met
-Output noise at 10 kHz (stretch)                200 nV/rtHz       378 nV/rtHz              tt                     missed
-Supply rejection at 10 kHz                      40 dB             43.4 dB                  three corners          met
-Phase margin, both ranges                       50 deg            53.3 deg                 three corners          met
-Start-up after a 10 us supply ramp              20 us             11.4 us                  three corners          met
-Supply current                                  60 uA             49.1 uA                  tt                     met
+Range A box TC, trimmed (stretch)               8 ppm/C           0.29 ppm/C               tt                     met
+Output noise at 10 kHz, trimmed code            450 nV/rtHz       393 nV/rtHz              fast_hot               met
+Output noise at 10 kHz (stretch)                200 nV/rtHz       358 nV/rtHz              tt                     missed
+Supply rejection at 10 kHz                      40 dB             43.7 dB                  fast_hot               met
+Phase margin, both ranges                       50 deg            67.3 deg                 slow_cold, Range B     met
+Start-up after a 10 us supply ramp              20 us             11.6 us                  slow_cold, Range B     met
+Supply current                                  60 uA             51.7 uA                  tt                     met
 Model against transistors, Range B              1.5 mV            0.130 mV                 fast_hot, -40 C        met
-Range A box TC, mismatch run (project)          20 ppm/C          49.9 ppm/C               fast_hot, 18 of 60     missed
-Range B box TC, mismatch run (project)          40 ppm/C          59.5 ppm/C               fast_hot, 4 of 60      missed
-Range A box TC, crossed corners (project)       20 ppm/C          18.1 ppm/C               ss low R, ff high R    met
+Range A box TC, mismatch run (project)          20 ppm/C          49.5 ppm/C               slow_cold, 19 of 60    missed
+Range B box TC, mismatch run (project)          40 ppm/C          51.2 ppm/C               fast_hot, 7 of 60      missed
+Range A box TC, crossed corners (project)       20 ppm/C          18.0 ppm/C               ss low R, ff high R    met
 Range B box TC, crossed corners (project)       40 ppm/C          16.7 ppm/C               ss low R, ff high R    met
-Supply rejection, ff, 125 C, 1.71 V (project)   40 dB             40.0 dB                                         met
-Divider loop peak, both ranges (project)        -3 dB             -3.23 dB                 five corners           met
+Supply rejection, ff, 125 C, 1.71 V (project)   40 dB             40.1 dB                                         met
+Output noise, ss, 125 C (project)               450 nV/rtHz       435 nV/rtHz              1.89 V, Range B        met
+Phase margin, ff, -40 C, 1.71 V (project)       50 deg            63.2 deg                 Range B                met
+Divider loop peak, both ranges (project)        -3 dB             -3.23 dB                 six corners            met
 Divider kick current (project)                  1 nA              0.3 pA                   fast_hot               met
-False state, clamp released (project)           1.15 to 1.25 V    1.178 to 1.214 V         five corners           met
-Headroom, die that needs code 0 (project)       50 mV over sat.   61 mV (tail)             ff, 125 C, 1.71 V      met
+False state, clamp released (project)           1.15 to 1.25 V    1.178 to 1.214 V         six corners            met
+Headroom, die that needs code 0 (project)       50 mV over sat.   50.7 mV (tail)           ss, 125 C, 1.71 V      met
 Model Range A box TC (project)                  20 ppm/C          23.9 ppm/C               fast_hot               missed
 Model Range B box TC (project)                  40 ppm/C          36.5 ppm/C               fast_hot               met
-Model output noise at 10 kHz (project)          450 nV/rtHz       416 nV/rtHz              fast_hot               met
-Model supply rejection at 10 kHz (project)      40 dB             42.9 dB                  slow_cold              met
+Model output noise at 10 kHz (project)          450 nV/rtHz       392 nV/rtHz              fast_hot               met
+Model supply rejection at 10 kHz (project)      40 dB             43.2 dB                  slow_cold              met
 =============================================== ================= ======================== ====================== ============
 
 All rows but the model's are on transistors. The missed rows stand in ``signoff/pending`` with
@@ -123,15 +127,15 @@ marked.
  Code  tt (V)        slow_cold (V) fast_hot (V)
 ====== ============= ============= =============
     0  1.1458        1.1454        1.1472
-    1  1.1492        1.1484        1.1511
+    1  1.1492        1.1485        1.1511
     2  1.1526        1.1515        1.1550
     3  1.1560        1.1545        1.1589
     4  1.1594        1.1575        1.1628
     5  1.1628        1.1605        1.1667
     6  1.1661        1.1635        1.1706
     7  1.1695        1.1665        1.1745
-    8  1.1729        1.1695        1.1784
-    9  1.1763        1.1725        1.1824
+    8  1.1729        1.1695        1.1785
+    9  1.1763        1.1726        1.1824
    10  1.1797        1.1756        1.1863
    11  1.1831        1.1786        1.1902
    12  1.1864        1.1816        1.1941
@@ -139,7 +143,7 @@ marked.
    14  1.1932        1.1876        1.2019 *
    15  1.1966        1.1906        1.2058
    16  1.2000 *      1.1936        1.2097
-   17  1.2033        1.1967        1.2136
+   17  1.2034        1.1967        1.2136
    18  1.2067        1.1997 *      1.2175
    19  1.2101        1.2027        1.2214
    20  1.2135        1.2057        1.2253
@@ -172,18 +176,22 @@ exponent has moved with the low resistor corner.
 Noise and supply rejection
 --------------------------
 
-The transistors' noise at VREF (Range A, code 16, corner temperature) reads 285 to 336 nV/rtHz at
-100 kHz, and its 1/f part equals the white part near 5 kHz. The output resistance of the ladder
-(about 200 kOhm at code 16) and the 5 pF load roll both noise and ripple off above about 150 kHz.
+The noise bench (``python3 -m licurve.noise``) trims the die at 27 C and 1.8 V and runs ``.noise`` at
+the corner with that code. The transistors' noise at VREF (Range A, corner temperature) reads 247 to
+306 nV/rtHz at 100 kHz, and its 1/f part equals the white part near 6 to 8 kHz. The output
+resistance of the ladder (about 200 kOhm at code 16) and the 5 pF load roll both noise and ripple
+off above about 150 kHz. The density grows with temperature and is highest with slow transistors
+and high resistance at 125 C, where it reads 433.5 to 434.8 nV/rtHz at code 18 (crossed
+configuration, both supplies and ranges).
 
-Supply rejection is 46 to 51 dB at low frequency and 43 to 44 dB at 10 kHz. It falls to its least,
-22 to 25 dB, between 100 kHz and 1 MHz, where the core's loop has lost its gain, and comes back to
-44 dB at 100 MHz through the load. A supply that carries ripple near 1 MHz needs a filter ahead of
-vdd.
+Supply rejection (code 16) is 46 to 52 dB at low frequency and 43.7 to 44.4 dB at 10 kHz. It falls
+to its least, 24 to 26 dB, near 250 kHz, where the core's loop has lost its gain, and comes back to
+44 dB at 100 MHz through the load. A supply that carries ripple near 250 kHz needs a filter ahead
+of vdd.
 
 The dashed curves are the model at each corner's trimmed code. From 1 to 100 kHz, where it was
-fitted, its rejection lies within 0.9 dB and its noise within 1% of the transistors' at the same
-code.
+fitted, its noise lies within 1% of the transistors' at the same code and its rejection within
+0.9 dB of the code 16 curves.
 
 .. image:: datasheet_noise.png
 
@@ -193,9 +201,11 @@ Start-up
 --------
 
 Each start-up run ramps vdd, RANGE and the code pins from 0 V to their levels in 10 us with every
-node discharged. VREF settles within 1% of its operating point 4.5 to 11.4 us after the end of the
-ramp in both ranges at the three corners (start-up row, ``.ci/run`` on commit e5979a8). The
-curves are from ``make datasheet-data``.
+node discharged. VREF settles within 1% of its operating point 5.1 to 11.6 us after the end of the
+ramp in both ranges at the three corners (start-up row, ``.ci/run`` on commit 8a79eb4). The
+curves are from ``make datasheet-data``. At ss, high resistance and -40 C the settling depends on the
+supply, and reaches 18.4 us at 1.89 V in Range A (design notes, scratch runs of the start-up
+bench), where the divider's kick overcharges its gates before the core's kick lets go.
 
 .. image:: datasheet_startup.png
 
@@ -220,9 +230,9 @@ points were never fitted.
 ============ ====== ========================= ============= ============= =========== ==========
 Corner       Code   Worst error, Range B      Model TC A    Model TC B    Noise 10k   PSRR 10k
 ============ ====== ========================= ============= ============= =========== ==========
-tt           16     -0.122 mV at -40 C        2.8 ppm/C     5.4 ppm/C     378 nV      44.1 dB
-slow_cold    18     -0.128 mV at -40 C        18.9 ppm/C    14.9 ppm/C    349 nV      42.9 dB
-fast_hot     14     -0.130 mV at -40 C        23.9 ppm/C    36.5 ppm/C    416 nV      44.0 dB
+tt           16     -0.1225 mV at -40 C       2.8 ppm/C     5.4 ppm/C     358 nV      44.4 dB
+slow_cold    18     -0.1276 mV at -40 C       18.9 ppm/C    14.9 ppm/C    332 nV      43.2 dB
+fast_hot     14     -0.1298 mV at -40 C       23.9 ppm/C    36.5 ppm/C    392 nV      44.2 dB
 ============ ====== ========================= ============= ============= =========== ==========
 
 .. image:: datasheet_model.png
@@ -244,8 +254,8 @@ The fitted cards are committed as ``model/licurve_tt.lib``, ``model/licurve_slow
 
 Outside the band from 1 to 100 kHz, where it was fitted, the model is pessimistic. Its rejection
 levels off at about 21 dB, set by a single zero and the output pole, while the transistors' comes
-back to 44 dB at 100 MHz. At tt, where both run at code 16, its noise is 10% above the transistors'
-at 10 Hz, 1.25 times theirs at 1 MHz and 3.8 times at 10 MHz. It has no start-up, no dropout at low
+back to 44 dB at 100 MHz. At tt its noise is 10% above the transistors' at 10 Hz, 1.2 times theirs
+at 1 MHz and 3.3 times at 10 MHz. It has no start-up, no dropout at low
 supply and no mismatch, and its supply sensitivity is the DC slope at the corner's supply.
 
 Area
@@ -260,7 +270,7 @@ cells is not counted.
 ================= ========== ===========
 Cell              Area (um2) Source
 ================= ========== ===========
-licurve_amp       11543      estimated
+licurve_amp       16017      estimated
 licurve_curv      4310       estimated
 licurve_inpair    3725       drawn
 licurve_mirror    7837       estimated
@@ -268,11 +278,11 @@ licurve_pnp       1885       drawn
 licurve_rmatch    13324      drawn
 licurve_startup   501        estimated
 licurve_trim      21019      estimated
-all cells         64145      sum
+all cells         68619      sum
 ================= ========== ===========
 
 With an allowance of a fifth for routing between the cells, the whole block comes to about
-0.077 mm2. The ladder and the Miller capacitor of the amplifier take half of it.
+0.082 mm2. The ladder and the Miller capacitor of the amplifier take more than half of it.
 
 Layout
 ------

@@ -591,6 +591,14 @@ beyond saturation there and 55.0 and 50.7 mV at slow_hot (budget: 50 mV), the su
 slow_hot, ff at 125 C and at -40 C at 1.71 V, both crossed resistor corners, sf and fs) in both
 ranges.
 
+The mismatch rows were run on both circuits with the same 60 seeds (``signoff sim`` of the trim
+bench at the three corners for the 5.4 uA tail, ``.ci/run`` on commit 8a79eb4 for the 8.1 uA tail).
+The added devices change the order of the kit's mismatch draws, so each seed gives another die: the
+slopes of the same seed correlate by -0.08 to 0.17 between the runs. Range A reads 49.9 and 49.5
+ppm/C at the worst, 16.7 and 17.9 ppm/C on average, with 18 and 19 samples over 20 ppm/C. Range B
+reads 59.5 and 51.2 ppm/C at the worst, 20.1 and 20.5 ppm/C on average, with 4 and 7 samples over
+40 ppm/C. The averages differ by less than their standard error of about 1.5 ppm/C.
+
 Start-up at slow_cold against the supply
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

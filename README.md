@@ -108,46 +108,48 @@ configuration; the figures are from the extracted cells). The plots are drawn fr
 
 Whole IP with the three drawn cells simulated from their extracted netlists (capacitance only) and
 the other cells from their schematics. Every row comes from `.ci/run` on a clean clone of commit
-e5979a8: the licurve rows, the model rows among them, from its `signoff run signoff/licurve.toml`,
-and the crossed rows from its `signoff run signoff/crossed.toml`. The transistor figures equal those
-of commit d31213e, as no circuit has changed since. The trim rows come from the trim search at each
-corner and supply, and the mismatch rows from 20 fixed seeds at each of tt, slow_cold and fast_hot.
-The model rows come from the model bench at each corner, which `make model-sweeps` also runs. The
+8a79eb4: the licurve rows, the model rows among them, from its `signoff run signoff/licurve.toml`,
+and the crossed rows from its `signoff run signoff/crossed.toml`. The trim rows come from the trim
+search at each corner and supply, and the mismatch rows from 20 fixed seeds at each of tt, slow_cold
+and fast_hot. The noise rows read each corner's trimmed code, from a search at 27 C and 1.8 V. The
+model rows come from the model bench at each corner, which `make model-sweeps` also runs. The
 datasheet carries the same figures.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
 | VREF at code 16, untrimmed | 1.185 to 1.215 V | 1.2000 V | tt | met |
 | VREF at code 16, untrimmed | 1.170 to 1.230 V | 1.1967 to 1.2217 V | three corners | met |
-| Trimmed VREF, mismatch run | 1.197 to 1.203 V | 1.1981 to 1.2019 V | three corners, 20 samples each | met |
+| Trimmed VREF, mismatch run | 1.197 to 1.203 V | 1.1980 to 1.2018 V | three corners, 20 samples each | met |
 | Trim span down and up | 45 mV or more | 48.2 and 45.2 mV | slow_cold, least | met |
 | Range A box TC, trimmed | 20 ppm/C | 0.9 to 26.8 ppm/C | fast_hot misses (24.8, 26.8) | missed |
 | Range B box TC, same code | 40 ppm/C | 4.0 to 35.8 ppm/C | three corners, both supplies | met |
-| Range A box TC, trimmed (stretch) | 8 ppm/C | 0.28 ppm/C | tt | met |
-| Output noise at 10 kHz | 450 nV/rtHz | 348 to 422 nV/rtHz | three corners | met |
-| Output noise at 10 kHz (stretch) | 200 nV/rtHz | 378 nV/rtHz | tt | missed |
-| Supply rejection at 10 kHz | 40 dB | 43.4 to 44.1 dB | three corners | met |
-| Phase margin, both ranges | 50 deg | 53.3 to 78.8 deg | three corners | met |
-| Start-up after a 10 us ramp, both ranges | 20 us | 4.5 to 11.4 us | three corners | met |
-| Supply current | 60 uA | 49.1 uA | tt | met |
+| Range A box TC, trimmed (stretch) | 8 ppm/C | 0.29 ppm/C | tt | met |
+| Output noise at 10 kHz, trimmed code | 450 nV/rtHz | 332 to 393 nV/rtHz | three corners | met |
+| Output noise at 10 kHz (stretch) | 200 nV/rtHz | 358 nV/rtHz | tt | missed |
+| Supply rejection at 10 kHz | 40 dB | 43.7 to 44.4 dB | three corners | met |
+| Phase margin, both ranges | 50 deg | 67.3 to 77.3 deg | three corners | met |
+| Start-up after a 10 us ramp, both ranges | 20 us | 5.1 to 11.6 us | three corners | met |
+| Supply current | 60 uA | 51.7 uA | tt | met |
 | Model agreement, Range B (model bench) | 1.5 mV | 0.12 to 0.13 mV | three corners | met |
-| Range A, mismatch run (project) | 20 ppm/C | 0.5 to 49.9 ppm/C, 18 of 60 over | three corners | missed |
-| Range B, mismatch run (project) | 40 ppm/C | 2.9 to 59.5 ppm/C, 4 of 60 over | three corners | missed |
-| Range A, crossed corners (project) | 20 ppm/C | 3.1 to 18.1 ppm/C | ss low R, ff high R, both supplies | met |
-| Range B, crossed corners (project) | 40 ppm/C | 5.0 to 16.7 ppm/C | ss low R, ff high R, both supplies | met |
-| Divider loop peak (project) | -3 dB or less | -3.49 to -3.23 dB | five corners, both ranges | met |
+| Range A, mismatch run (project) | 20 ppm/C | 1.9 to 49.5 ppm/C, 19 of 60 over | three corners | missed |
+| Range B, mismatch run (project) | 40 ppm/C | 4.1 to 51.2 ppm/C, 7 of 60 over | three corners | missed |
+| Range A, crossed corners (project) | 20 ppm/C | 3.1 to 18.0 ppm/C | ss low R, ff high R, both supplies | met |
+| Range B, crossed corners (project) | 40 ppm/C | 4.9 to 16.7 ppm/C | ss low R, ff high R, both supplies | met |
+| Divider loop peak (project) | -3 dB or less | -3.49 to -3.23 dB | six corners, both ranges | met |
 | Divider kick current (project) | 1 nA | 0.3 pA | fast_hot, most | met |
-| False state, -1 mV offset, clamp released (project) | 1.15 to 1.25 V | 1.178 to 1.214 V | five corners, both ranges | met |
-| Supply rejection, ff at 125 C and 1.71 V (project) | 40 dB | 40.0 dB | | met |
-| Headroom margins, die that needs code 0 (project) | 50 or 100 mV over VDS,sat | 61 mV (tail) to 259 mV | ff at 125 C and 1.71 V | met |
+| False state, -1 mV offset, clamp released (project) | 1.15 to 1.25 V | 1.178 to 1.214 V | six corners, both ranges | met |
+| Supply rejection, ff at 125 C and 1.71 V (project) | 40 dB | 40.1 dB | | met |
+| Output noise, ss and high R at 125 C (project) | 450 nV/rtHz | 433.5 to 434.8 nV/rtHz | both supplies and ranges, code 18 | met |
+| Phase margin, ff at -40 C and 1.71 V (project) | 50 deg | 63.2 and 63.9 deg | both ranges | met |
+| Headroom margins, die that needs code 0 (project) | 50 or 100 mV over VDS,sat | 50.7 mV (tail) to 407 mV | 125 C and 1.71 V, ff and ss | met |
 | Model, Range A box TC (project) | 20 ppm/C | 2.8 to 23.9 ppm/C | fast_hot misses | missed |
 | Model, Range B box TC (project) | 40 ppm/C | 5.4 to 36.5 ppm/C | three corners | met |
-| Model, output noise at 10 kHz (project) | 450 nV/rtHz | 349 to 416 nV/rtHz | three corners | met |
-| Model, supply rejection at 10 kHz (project) | 40 dB | 42.9 to 44.1 dB | three corners | met |
+| Model, output noise at 10 kHz (project) | 450 nV/rtHz | 332 to 392 nV/rtHz | three corners | met |
+| Model, supply rejection at 10 kHz (project) | 40 dB | 43.2 to 44.4 dB | three corners | met |
 
-At fast_hot the input pair leads the output noise (about 220 nV/rtHz each at VREF, much of it
-thermal at 10 kHz), followed by the core and output mirror units and the turnaround (`.noise`
-contributions on the schematic, design notes).
+The noise is highest with slow transistors and high resistance at 125 C. There the input pair
+leads it (264 nV/rtHz at VREF, 37% of the power, most of it thermal), followed by the core mirror
+units, the turnaround and Q1 (`.noise` contributions with the drawn cells extracted, design notes).
 
 `doc/design_notes.rst` keeps the failures met on the way and the two curvature runs at tt, and
 `doc/design_review.rst` the review cases with their covers.
@@ -165,14 +167,15 @@ off. SIGNOFF OPEN means that all that failed is on the pending list.
     make sim     # installs what it imports, draws and extracts the layouts, then the dc bench at tt
     make test    # installs what it imports, then what CI runs: the layouts and their extraction,
                  # the tests, signoff run on each configuration and the pending list;
-                 # about 30 minutes on 8 cores (29 minutes for .ci/run on commit e5979a8)
+                 # about 35 minutes on 8 cores (36 minutes for .ci/run on commit 8a79eb4,
+                 # the last 15 of them beside another simulation)
 
 Longer runs, outside CI:
 
 | Target | Runs |
 |---|---|
 | `make long` | the trim search at every corner without mismatch, the crossed corners, the curvature runs and the start-up at slow_cold with codes 0 and 31 |
-| `make crossings` | every bench but the model bench once at slow_cold, ff at 125 C and 1.71 V, ss with low resistance and ff with high resistance, written to `doc/crossings.rst` |
+| `make crossings` | every bench but the model bench once at slow_cold, ss at 125 C, ff at 125 C and at -40 C at 1.71 V, ss with low resistance and ff with high resistance, written to `doc/crossings.rst` (31 minutes on 2 cores) |
 | `make divider-law` | the divider bench at five corners and the circuit sweeps that the sizing reads, written to `tests/cases/` (17 minutes on one core) |
 | `make netlists` | the generated resistor and ladder netlists |
 | `make layout-plots` | the layout plots in `doc/` |
