@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from licurve import trim
-from licurve.spice import SimulationError, parse_print_file, parse_sweep_file
+from licurve.spice import SimulationError, log_grid, parse_print_file, parse_sweep_file
 
 # The tester trims every die once, at 27 C and the nominal supply, and the die keeps that code.
 NOMINAL_VDD = 1.8
@@ -14,8 +14,7 @@ SPOT_HZ = 1e4
 NOISE_PER_DECADE = 20
 NOISE_START_HZ = 10.0
 NOISE_STOP_HZ = 1e7
-NOISE_HZ = [NOISE_START_HZ * 10 ** (k / NOISE_PER_DECADE)
-            for k in range(round(NOISE_PER_DECADE * math.log10(NOISE_STOP_HZ / NOISE_START_HZ)) + 1)]
+NOISE_HZ = log_grid(NOISE_START_HZ, NOISE_STOP_HZ, NOISE_PER_DECADE)
 
 
 # SPOT DENSITY

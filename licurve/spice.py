@@ -1,3 +1,4 @@
+import math
 import re
 import shutil
 import subprocess
@@ -93,6 +94,12 @@ def parse_sweep_file(path, expected_scale, columns=1, names=None):
         if abs(row[0] - expected) > 1e-6 * max(1.0, abs(expected)):
             raise SimulationError(f"{path}: scale point {row[0]} where {expected} was expected")
     return [row[1:] for row in rows]
+
+
+def log_grid(start, stop, per_decade):
+    """Frequencies of an ngspice dec sweep from start to stop."""
+    count = round(per_decade * math.log10(stop / start))
+    return [start * 10 ** (k / per_decade) for k in range(count + 1)]
 
 
 def finite_number(text):

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import math
 import os
 import re
 import subprocess
@@ -11,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from licurve.noise import NOISE_HZ  # noqa: E402
-from licurve.spice import SimulationError, finite_number, parse_sweep_file, read_wrdata  # noqa: E402
+from licurve.spice import SimulationError, finite_number, log_grid, parse_sweep_file, read_wrdata  # noqa: E402
 from licurve.trim import RANGE_A_TEMPS_C, RANGE_B_TEMPS_C, pick_code, read_codes, read_trimmed  # noqa: E402
 
 CONFIG = "signoff/licurve.toml"
@@ -20,11 +19,6 @@ DRAWN = ("licurve_pnp", "licurve_rmatch", "licurve_inpair")
 SOURCE = ("transistors: licurve_pnp, licurve_rmatch, licurve_inpair extracted (capacitance only), "
           "other cells schematic")
 RANGES = {"A": "0.0", "B": "1.0"}  # range_b as signoff names the run
-
-
-def log_grid(start, stop, per_decade):
-    count = round(per_decade * math.log10(stop / start))
-    return [start * 10 ** (k / per_decade) for k in range(count + 1)]
 
 
 # The sweep of benches/psrr.sp
