@@ -4,7 +4,7 @@ DRAWN := licurve_pnp licurve_rmatch licurve_inpair
 
 MODEL := build/licurve.osdi
 
-.PHONY: deps sim test model layout extracted layout-plots netlists divider-law trim-corners crossed curvature startup-codes long crossings model-sweeps area datasheet-data datasheet-plots
+.PHONY: deps sim test model layout extracted layout-plots netlists divider-law trim-corners crossed curvature startup-codes startup-crossings long crossings model-sweeps area datasheet-data datasheet-plots
 
 # PYTHON PACKAGES
 deps:
@@ -61,10 +61,13 @@ crossed: extracted
 curvature:
 	python3 tools/curvature_runs.py
 
-startup-codes:
+startup-codes: extracted
 	python3 tools/startup_codes.py
 
-long: trim-corners crossed curvature startup-codes
+startup-crossings: extracted
+	python3 tools/startup_crossings.py
+
+long: trim-corners crossed curvature startup-codes startup-crossings
 
 model-sweeps: extracted model
 	python3 tools/model_sweeps.py

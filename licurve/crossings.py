@@ -14,7 +14,8 @@ from licurve.spice import finite_number
 
 PROJECT_ROOT = Path(__file__).resolve().parent.parent
 CONFIGS = ("signoff/licurve.toml", "signoff/crossed.toml")
-CASES = ("slow_cold", "fast_hot_low_supply", "ss_low_res", "ff_high_res", "slow_hot", "fast_cold_low_supply")
+CASES = ("slow_cold", "fast_hot_low_supply", "ss_low_res", "ff_high_res", "slow_hot", "fast_cold_low_supply",
+         "slow_cold_high_supply")
 RANGES = ({"range_b": 0}, {"range_b": 1})
 BENCH_SWEEPS = {
     "dc": None,

@@ -7,9 +7,8 @@ from pathlib import Path
 
 from licurve import trim
 from licurve.spice import SimulationError, log_grid, parse_print_file, parse_sweep_file
+from licurve.trim import range_from_environment
 
-# The tester trims every die once, at 27 C and the nominal supply, and the die keeps that code.
-NOMINAL_VDD = 1.8
 SPOT_HZ = 1e4
 NOISE_PER_DECADE = 20
 NOISE_START_HZ = 10.0
@@ -67,18 +66,10 @@ def read_noise(run_dir):
 
 # BENCH
 def run(bench, temp_c, range_b):
-    code, _ = trim.search_code(bench, NOMINAL_VDD)
+    code, _ = trim.search_code(bench, trim.NOMINAL_VDD)
     trim.simulate(bench, "noise", noise_deck(bench, code, temp_c, range_b), ["state.txt", "noise.txt"], 2, temp_c)
     density = read_noise(bench.run_dir)
     return {"code": code, "vn_10k_nv": density_at(NOISE_HZ, density) * 1e9}
-
-
-def range_from_environment(environ):
-    # Rows without a range_b point judge Range A
-    text = environ.get("SIGNOFF_RANGE_B", "0").strip()
-    if text not in ("0", "1", "0.0", "1.0"):
-        raise SimulationError(f"SIGNOFF_RANGE_B {text!r} is neither 0 nor 1")
-    return int(float(text))
 
 
 def main(argv=None, environ=None):

@@ -10,6 +10,8 @@ from licurve.boxtc import box_tc_ppm
 from licurve.spice import SimulationError, finite_number, parse_print_file, parse_sweep_file, run_ngspice
 
 TARGET_V = 1.200
+# The tester trims every die once, at 27 C and the nominal supply, and the die keeps that code.
+NOMINAL_VDD = 1.8
 CODES = range(32)
 CENTRE_CODE = 16
 TRIM_TEMP_C = 27
@@ -76,7 +78,20 @@ def set_code_lines(code, vdd):
     return [f"alter vtrim{bit} dc = {level * vdd:.12g}" for bit, level in enumerate(code_bits(code))]
 
 
-def deck_text(bench, control_lines, temp_c=TRIM_TEMP_C, extra_lines=(), supply_ac=False):
+def pin_lines(supply_ac=False):
+    # The control lines set RANGE and the code with alter
+    lines = [
+        "vsup sup 0 dc {vdd} ac 0" if supply_ac else "vsup sup 0 {vdd}",
+        "rsup sup vdd 10",
+        "vrange range_drive 0 0",
+        "rrange range_drive range 1k",
+    ]
+    for bit in range(5):
+        lines += [f"vtrim{bit} trim{bit}_drive 0 0", f"rtrim{bit} trim{bit}_drive trim{bit} 1k"]
+    return lines
+
+
+def deck_text(bench, control_lines, temp_c=TRIM_TEMP_C, extra_lines=(), supply_ac=False, pins=None):
     lines = [
         f"* {bench.title}",
         f".include {bench.header}",
@@ -85,13 +100,8 @@ def deck_text(bench, control_lines, temp_c=TRIM_TEMP_C, extra_lines=(), supply_a
         f".include {bench.top_cell}",
         "",
         "* SUPPLY AND PINS",
-        "vsup sup 0 dc {vdd} ac 0" if supply_ac else "vsup sup 0 {vdd}",
-        "rsup sup vdd 10",
-        "vrange range_drive 0 0",
-        "rrange range_drive range 1k",
+        *(pin_lines(supply_ac) if pins is None else pins),
     ]
-    for bit in range(5):
-        lines += [f"vtrim{bit} trim{bit}_drive 0 0", f"rtrim{bit} trim{bit}_drive trim{bit} 1k"]
     lines += [
         f"cload vref 0 {C_LOAD_F:g}",
         *extra_lines,
@@ -318,6 +328,14 @@ def temperature_from_environment(environ):
         return finite_number(text)
     except ValueError:
         raise SimulationError(f"SIGNOFF_TEMP {text!r} is not a temperature") from None
+
+
+def range_from_environment(environ):
+    # Rows without a range_b point judge Range A
+    text = environ.get("SIGNOFF_RANGE_B", "0").strip()
+    if text not in ("0", "1", "0.0", "1.0"):
+        raise SimulationError(f"SIGNOFF_RANGE_B {text!r} is neither 0 nor 1")
+    return int(float(text))
 
 
 def main(argv=None, environ=None):
