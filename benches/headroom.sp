@@ -14,7 +14,7 @@ xamp vdd vss da db tail pg ibn ibs licurve_amp
 xmirror vdd vss pg a b top base din dx tn ibn isu ibs licurve_mirror
 xcurv vdd vss din dx tn rd range licurve_curv
 xtrim top base e3x vref trim0 trim1 trim2 trim3 trim4 vdd vss licurve_trim
-xstartup vdd vss pg isu tail din tn a b e3 licurve_startup
+xstartup vdd vss pg isu tail dx tn a b e3 licurve_startup
 xrx1 e3 rx1 vss sky130_fd_pr__res_high_po w=2.85 l=1.6
 xrx2 rx1 rx2 vss sky130_fd_pr__res_high_po w=2.85 l=1.6
 xrx3 rx2 rx3 vss sky130_fd_pr__res_high_po w=2.85 l=1.6

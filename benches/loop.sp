@@ -12,7 +12,7 @@ xamp vdd vss da db tail pgo ibn ibs licurve_amp
 xmirror vdd vss pg a b top base din dx tn ibn isu ibs licurve_mirror
 xcurv vdd vss din dx tn rd range licurve_curv
 xtrim top base e3 vref trim0 trim1 trim2 trim3 trim4 vdd vss licurve_trim
-xstartup vdd vss pg isu tail din tn a b e3 licurve_startup
+xstartup vdd vss pg isu tail dx tn a b e3 licurve_startup
 cwa a vss 20f
 cwb b vss 20f
 cwpg pg vss 50f
