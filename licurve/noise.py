@@ -1,5 +1,4 @@
 import argparse
-import dataclasses
 import math
 import os
 import sys
@@ -7,7 +6,6 @@ from pathlib import Path
 
 from licurve import trim
 from licurve.spice import SimulationError, log_grid, parse_print_file, parse_sweep_file
-from licurve.trim import range_from_environment
 
 SPOT_HZ = 1e4
 NOISE_PER_DECADE = 20
@@ -78,12 +76,7 @@ def main(argv=None, environ=None):
     args = parser.parse_args(argv)
     environ = os.environ if environ is None else environ
     try:
-        bench = trim.bench_from_environment(environ, args.root)
-        temp_c = trim.temperature_from_environment(environ)
-        range_b = range_from_environment(environ)
-        corner = environ.get("SIGNOFF_CORNER", "unnamed")
-        bench = dataclasses.replace(bench, title=f"licurve noise bench, corner {corner}, vdd {bench.vdd:g} V, "
-                                                 f"range_b {range_b}")
+        bench, temp_c, range_b = trim.row_bench_from_environment(environ, args.root, "noise")
         figures = run(bench, temp_c, range_b)
     except (SimulationError, ValueError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)

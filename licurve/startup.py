@@ -1,5 +1,4 @@
 import argparse
-import dataclasses
 import math
 import os
 import sys
@@ -138,13 +137,8 @@ def main(argv=None, environ=None):
     args = parser.parse_args(argv)
     environ = os.environ if environ is None else environ
     try:
-        bench = trim.bench_from_environment(environ, args.root)
-        temp_c = trim.temperature_from_environment(environ)
-        range_b = trim.range_from_environment(environ)
+        bench, temp_c, range_b = trim.row_bench_from_environment(environ, args.root, "start-up")
         max_step_s = max_step_from_environment(environ)
-        corner = environ.get("SIGNOFF_CORNER", "unnamed")
-        bench = dataclasses.replace(bench, title=f"licurve start-up bench, corner {corner}, vdd {bench.vdd:g} V, "
-                                                 f"range_b {range_b}")
         figures = run(bench, temp_c, range_b, max_step_s)
     except (SimulationError, ValueError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)

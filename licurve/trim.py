@@ -3,7 +3,7 @@ import math
 import os
 import re
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from licurve.boxtc import box_tc_ppm
@@ -336,6 +336,16 @@ def range_from_environment(environ):
     if text not in ("0", "1", "0.0", "1.0"):
         raise SimulationError(f"SIGNOFF_RANGE_B {text!r} is neither 0 nor 1")
     return int(float(text))
+
+
+def row_bench_from_environment(environ, root, label):
+    """Bench, temperature and range of one run of a row, for the benches that search the code first."""
+    bench = bench_from_environment(environ, root)
+    temp_c = temperature_from_environment(environ)
+    range_b = range_from_environment(environ)
+    corner = environ.get("SIGNOFF_CORNER", "unnamed")
+    title = f"licurve {label} bench, corner {corner}, vdd {bench.vdd:g} V, range_b {range_b}"
+    return replace(bench, title=title), temp_c, range_b
 
 
 def main(argv=None, environ=None):

@@ -4,9 +4,9 @@ from pathlib import Path
 import pytest
 
 from licurve import noise
-from licurve.noise import NOISE_HZ, density_at, main, noise_deck, range_from_environment, read_noise
+from licurve.noise import NOISE_HZ, density_at, main, noise_deck, read_noise
 from licurve.spice import SimulationError
-from licurve.trim import Bench, codes_deck
+from licurve.trim import Bench, codes_deck, range_from_environment
 
 REPO = Path(__file__).resolve().parent.parent
 
