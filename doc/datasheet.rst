@@ -54,7 +54,7 @@ Corners verified                tt (1.8 V, 27 C), slow_cold (ss, resistor and ca
 The temperature rows sweep -40 to 125 C at 1.71 and 1.89 V at every corner. The mismatch rows use
 20 fixed seeds at each of the three corners. The project's own rows add ss with low and ff with high
 resistance at 27 C, ff with low resistance at 125 C and at -40 C at 1.71 V, and ss with high
-resistance at 125 C and 1.71 V.
+resistance at 125 C and 1.71 V and at -40 C and 1.89 V.
 
 Performance
 -----------
@@ -201,11 +201,11 @@ Start-up
 --------
 
 Each start-up run ramps vdd, RANGE and the code pins from 0 V to their levels in 10 us with every
-node discharged. VREF settles within 1% of its operating point 5.1 to 11.6 us after the end of the
-ramp in both ranges at the three corners (start-up row, ``.ci/run`` on commit 8a79eb4). The
-curves are from ``make datasheet-data``. At ss, high resistance and -40 C the settling depends on the
-supply, and reaches 18.4 us at 1.89 V in Range A (design notes, scratch runs of the start-up
-bench), where the divider's kick overcharges its gates before the core's kick lets go.
+node discharged, at the code that the trim search picks at 27 C and 1.8 V. VREF settles within 1%
+of its operating point 4.8 to 12.9 us after the end of the ramp in both ranges at the three corners,
+most at slow_cold in Range A (``make datasheet-data`` on commit f382369, which also drew the curves).
+Over every crossing of tt, ss and ff with 1.71 and 1.89 V and -40, 27 and 125 C, and at ss, -40 C
+and 1.80 to 1.89 V, it settles in 12.9 us at most (``make startup-crossings`` on commit f382369).
 
 .. image:: datasheet_startup.png
 

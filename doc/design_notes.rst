@@ -188,13 +188,13 @@ shows. A capacitor across xrg helped only in part. Fix: 2 pF of MIM from din to 
 Divider start-up
 ~~~~~~~~~~~~~~~~
 
-The divider's kick is a copy of the core current switched into din while a sense of the divider
-(``xk3``, two turnaround units) is weaker than a core-derived pull-down (``xk4``). With a 0.3 uA kick
-the start-up bench gave 48 us at slow_cold and 30 us at tt: the kick charged about 6 pF of divider
+The divider's kick is a copy of the core current switched into the divider diode's drain ``dx``
+while a sense of the divider (``xk3``, two turnaround units) is weaker than a core-derived pull-down
+(``xk4``). With a 0.3 uA kick into ``din`` the start-up bench gave 48 us at slow_cold and 30 us at tt: the kick charged about 6 pF of divider
 gates and xcg, and until the divider ran the amplifier's sink (biased from the turnaround) was off,
 so the main loop could not regulate and the core kick fired again. Fix: a 3.6 uA kick (40/2 um, kept
 short to load pg little) and a wider switch. The dc bench prints the kick's current once the
-divider runs, 16 fA at tt.
+divider runs, 17 fA at tt.
 
 A permanent kick spoils the law
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -599,16 +599,75 @@ ppm/C at the worst, 16.7 and 17.9 ppm/C on average, with 18 and 19 samples over 
 reads 59.5 and 51.2 ppm/C at the worst, 20.1 and 20.5 ppm/C on average, with 4 and 7 samples over
 40 ppm/C. The averages differ by less than their standard error of about 1.5 ppm/C.
 
-Start-up at slow_cold against the supply
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Start-up with slow transistors at -40 C above 1.71 V
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The start-up at ss, high resistance and -40 C depends on the supply in a way no single change
-orders. The circuit with the 5.4 uA tail settles in Range A 10.5, 11.4, 18.2, 14.2 and 16.2 us after
-the ramp at 1.71, 1.75, 1.80, 1.85 and 1.89 V, and the kept circuit 9.8, 13.0, 14.3, 17.2 and 18.4 us
-(scratch configuration of the start-up bench). In each slow case the divider's kick, a copy of
-the gate line, overcharges ``din`` while the core kick is toggling, the divider overshoots, and the
-core kick fires once more. The row is judged at the corner's own 1.71 V and holds, but less than
-2 us is left at 1.89 V.
+With the 8.1 uA tail, ss transistors, high resistance and -40 C, the start-up bench read 23.6, 25.6
+and 25.4 us in Range A at 1.80, 1.85 and 1.89 V, code 18 (row ``crossed.startup_slow_cold_high_supply``,
+``signoff sim`` on commit 27eef99); Range B read 10.7 to 11.4 us and 1.71 V 11.2 us. The start-up
+row had run only at the locked corners, where slow_cold sits at 1.71 V, and at code 16.
+
+The bench had read this case short. With the simulator's default tolerance, its maximum step of
+50 ns gave 19.5 us at 1.89 V, 25 ns gave 23.8 us, 10 ns 25.4 us and 5 ns 25.5 us (scratch decks).
+The bench now runs at 10 ns and at the code of the trim search.
+
+Cause: the divider's kick fed ``din``, the gates of the divider. While the core's kick toggled, the
+kick charged ``din`` to 1.86 V. The divider diode then pulled ``dx`` to 0.05 V, which held the
+native cascode off, so the divider carried little current, its sense stayed weaker than the
+pull-down and the switch stayed closed until 23 us after the start of the ramp. ``din`` then fell
+through the level-shift string into its 2 pF, and VREF rang until ``dx`` came up near 35 us.
+
+Budget of the settling after the ramp, Range A, code 18, in us (scratch decks at a 10 ns step: the
+core kick's share ends when the kick node last falls, the divider kick's when the switch last opens,
+the loop's when VREF last leaves 1%):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Supply
+     - Core kick
+     - Divider kick
+     - Loop
+     - Total
+     - Peak of din
+   * - 1.71 V, before / after
+     - 7.5 / 5.5
+     - 0.2 / 0.1
+     - 3.5 / 7.3
+     - 11.2 / 12.9
+     - 1.02 / 0.90 V
+   * - 1.80 V
+     - 10.0 / 4.3
+     - 2.9 / 0
+     - 10.7 / 7.4
+     - 23.6 / 11.7
+     - 1.77 / 0.90 V
+   * - 1.85 V
+     - 11.0 / 3.9
+     - 3.6 / 0
+     - 11.0 / 7.4
+     - 25.6 / 11.3
+     - 1.83 / 0.90 V
+   * - 1.89 V
+     - 11.0 / 3.4
+     - 3.2 / 0
+     - 11.2 / 7.7
+     - 25.4 / 11.1
+     - 1.87 / 0.92 V
+
+Fix: the kick's switch feeds ``dx``, the divider diode's drain. With the level-shift string between
+them, the diode then holds ``din`` near its own VGS at the kick current, a little above its 0.90 V
+operating point, and the cascode stays on. The divider's kick row reads 0.32 pA at fast_hot
+(``signoff sim`` of the dc bench), and the trimmed slopes at fast_hot are unchanged (24.8 and
+26.8 ppm/C). The planted fault on the kick's pull-down still leaves 46.5 nA in the divider at
+slow_cold.
+
+``make startup-crossings`` on commit f382369, at the code of the trim search, drawn cells extracted:
+4.8 to 12.9 us over every crossing of tt, ss and ff with 1.71 and 1.89 V and -40, 27 and 125 C in both
+ranges (most at ss, -40 C, 1.71 V, Range A), and 10.3 to 11.7 us at ss, -40 C and 1.80 to 1.89 V.
+Halving the step to 5 ns moves no figure by more than 0.04 us. With the end codes at slow_cold
+(``make startup-codes`` on commit f382369) the settling is 8.5 to 17.2 us, most at code 31 in Range A, where VREF
+follows the divider's current most and waits for the divider's own slow settling.
 
 Amplifier offset drift
 ----------------------

@@ -89,7 +89,7 @@ missed, is on the pending list.
      - Minor
      - pfet_01v8_lvt switches at minimum length.
      - ``licurve.startup`` at slow_cold, and ``make startup-codes`` (start-up at slow_cold with
-       codes 0 and 31, both ranges, outside CI): 9.9 to 10.3 us.
+       codes 0 and 31, both ranges, outside CI): 8.5 to 17.2 us on commit f382369.
    * - 11
      - The tail of the input pair has no margin at fast_hot.
      - Minor
@@ -210,3 +210,9 @@ missed, is on the pending list.
      - Serious
      - Tail at 8.1 uA, load 30/20 um, Miller capacitor 21.6 pF, zero resistor l=52.
      - ``crossed.noise_slow_hot``, ``crossed.stability_fast_cold``.
+   * - S1
+     - Start-up at ss, -40 C, 1.80 to 1.89 V, Range A: the divider's kick charges din to 1.86 V and
+       stays on; 25.6 us.
+     - Serious
+     - The kick feeds dx, so the divider diode holds din.
+     - ``crossed.startup_slow_cold_high_supply``, ``make startup-crossings``.

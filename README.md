@@ -174,8 +174,9 @@ Longer runs, outside CI:
 
 | Target | Runs |
 |---|---|
-| `make long` | the trim search at every corner without mismatch, the crossed corners, the curvature runs and the start-up at slow_cold with codes 0 and 31 |
-| `make crossings` | every bench but the model bench once at slow_cold, ss at 125 C, ff at 125 C and at -40 C at 1.71 V, ss with low resistance and ff with high resistance, written to `doc/crossings.rst` (31 minutes on 2 cores) |
+| `make long` | the trim search at every corner without mismatch, the crossed corners, the curvature runs, the start-up at slow_cold with codes 0 and 31, and `make startup-crossings` |
+| `make startup-crossings` | the start-up bench at every crossing of tt, ss and ff with 1.71 and 1.89 V and -40, 27 and 125 C, and at ss, -40 C and 1.80 to 1.89 V at its step and at half of it, both ranges, written to `doc/data/startup_crossings.csv` |
+| `make crossings` | every bench but the model bench once at slow_cold, ss at 125 C, ff at 125 C and at -40 C at 1.71 V, ss at -40 C and 1.89 V, ss with low resistance and ff with high resistance, written to `doc/crossings.rst` (31 minutes on 2 cores) |
 | `make divider-law` | the divider bench at five corners and the circuit sweeps that the sizing reads, written to `tests/cases/` (17 minutes on one core) |
 | `make netlists` | the generated resistor and ladder netlists |
 | `make layout-plots` | the layout plots in `doc/` |
