@@ -30,8 +30,9 @@ BENCH_SWEEPS = {
     "headroom": None,
     "falsestate": RANGES,
 }
-# Benches whose rows are judged at both supplies, run at the case's own
-AT_CASE_SUPPLY = ("trim", "noise")
+# Benches with a row judged at more than one supply, run at the case's own: without a supply named,
+# signoff sim runs such a bench at the row's first
+AT_CASE_SUPPLY = ("trim", "noise", "startup")
 # Benches left out of the crossings, each with its reason
 NOT_CROSSED = {
     "model": "the model is fitted to the transistors and judged against them at the locked corners, and its "

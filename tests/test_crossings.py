@@ -1,7 +1,8 @@
 import pytest
 
-from licurve.crossings import (Config, CrossingError, Result, Run, limit_text, load_config, note_text,
-                               parse_figure_line, plan_runs, read_output, row_applies, sim_command, verdict)
+from licurve.crossings import (AT_CASE_SUPPLY, CONFIGS, Config, CrossingError, Result, Run, all_rows, limit_text,
+                               load_config, note_text, parse_figure_line, plan_runs, read_output, row_applies,
+                               sim_command, verdict)
 
 CORNER = {"name": "slow_cold", "process": "ss", "vdd": 1.71, "temp": -40, "res": "high", "cap": "high"}
 LOOP_LINE = "loop slow_cold range_b=1.0: t0_db=87.207, f_unity_khz=279.08, pm_deg=48.95"
@@ -106,6 +107,13 @@ def test_noise_runs_at_the_case_supply_in_both_ranges():
     runs = plan_runs([config], cases=["slow_cold"], sweeps={"noise": ({"range_b": 0}, {"range_b": 1})})
     assert [run.at for run in runs] == [{"vdd": 1.71, "range_b": 0}, {"vdd": 1.71, "range_b": 1}]
     assert sim_command(runs[1])[8:12] == ["--at", "vdd=1.71", "--at", "range_b=1"]
+
+
+def test_every_bench_with_a_supply_list_runs_at_the_case_supply():
+    # A row with a list of supplies makes signoff sim run its bench at the first unless told
+    configs = [load_config(path) for path in CONFIGS]
+    listed = {row["figure"].split(".")[0] for row in all_rows(configs) if "vdd" in row.get("at", {})}
+    assert listed and listed <= set(AT_CASE_SUPPLY)
 
 
 def test_bench_outside_the_plan_fails():
