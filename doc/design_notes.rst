@@ -190,11 +190,11 @@ Divider start-up
 
 The divider's kick is a copy of the core current switched into the divider diode's drain ``dx``
 while a sense of the divider (``xk3``, two turnaround units) is weaker than a core-derived pull-down
-(``xk4``). With a 0.3 uA kick into ``din`` the start-up bench gave 48 us at slow_cold and 30 us at tt: the kick charged about 6 pF of divider
-gates and xcg, and until the divider ran the amplifier's sink (biased from the turnaround) was off,
-so the main loop could not regulate and the core kick fired again. Fix: a 3.6 uA kick (40/2 um, kept
-short to load pg little) and a wider switch. The dc bench prints the kick's current once the
-divider runs, 17 fA at tt.
+(``xk4``). With a 0.3 uA kick into ``din`` the start-up bench gave 48 us at slow_cold and 30 us at
+tt: the kick charged about 6 pF of divider gates and xcg, and until the divider ran the amplifier's
+sink (biased from the turnaround) was off, so the main loop could not regulate and the core kick
+fired again. Fix: a 3.6 uA kick (40/2 um, kept short to load pg little) and a wider switch. The dc
+bench prints the kick's current once the divider runs, 17 fA at tt.
 
 A permanent kick spoils the law
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -603,9 +603,10 @@ Start-up with slow transistors at -40 C above 1.71 V
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With the 8.1 uA tail, ss transistors, high resistance and -40 C, the start-up bench read 23.6, 25.6
-and 25.4 us in Range A at 1.80, 1.85 and 1.89 V, code 18 (row ``crossed.startup_slow_cold_high_supply``,
-``signoff sim`` on commit 27eef99); Range B read 10.7 to 11.4 us and 1.71 V 11.2 us. The start-up
-row had run only at the locked corners, where slow_cold sits at 1.71 V, and at code 16.
+and 25.4 us in Range A at 1.80, 1.85 and 1.89 V, code 18 (row
+``crossed.startup_slow_cold_high_supply``, ``signoff sim`` on commit 27eef99), and 10.7 to 11.4 us
+in Range B. At 1.71 V it read 11.2 us (scratch deck). The start-up row had run only at the locked
+corners, where slow_cold sits at 1.71 V, and at code 16.
 
 The bench had read this case short. With the simulator's default tolerance, its maximum step of
 50 ns gave 19.5 us at 1.89 V, 25 ns gave 23.8 us, 10 ns 25.4 us and 5 ns 25.5 us (scratch decks).
@@ -657,17 +658,17 @@ the loop's when VREF last leaves 1%):
 
 Fix: the kick's switch feeds ``dx``, the divider diode's drain. With the level-shift string between
 them, the diode then holds ``din`` near its own VGS at the kick current, a little above its 0.90 V
-operating point, and the cascode stays on. The divider's kick row reads 0.32 pA at fast_hot
-(``signoff sim`` of the dc bench), and the trimmed slopes at fast_hot are unchanged (24.8 and
-26.8 ppm/C). The planted fault on the kick's pull-down still leaves 46.5 nA in the divider at
-slow_cold.
+operating point, and the cascode stays on. On the circuit of commit f382369, ``signoff sim`` read
+the divider's kick row at 0.32 pA at fast_hot and the trimmed slopes at fast_hot unchanged at 24.8
+and 26.8 ppm/C, and with the planted fault on the kick's pull-down the kick still left 46.5 nA in
+the divider at slow_cold.
 
 ``make startup-crossings`` on commit f382369, at the code of the trim search, drawn cells extracted:
-4.8 to 12.9 us over every crossing of tt, ss and ff with 1.71 and 1.89 V and -40, 27 and 125 C in both
-ranges (most at ss, -40 C, 1.71 V, Range A), and 10.3 to 11.7 us at ss, -40 C and 1.80 to 1.89 V.
-Halving the step to 5 ns moves no figure by more than 0.04 us. With the end codes at slow_cold
-(``make startup-codes`` on commit f382369) the settling is 8.5 to 17.2 us, most at code 31 in Range A, where VREF
-follows the divider's current most and waits for the divider's own slow settling.
+4.8 to 12.9 us over every crossing of tt, ss and ff with 1.71 and 1.89 V and -40, 27 and 125 C in
+both ranges (most at ss, -40 C, 1.71 V, Range A), and 10.3 to 11.7 us at ss, -40 C and 1.80 to 1.89
+V. Halving the step to 5 ns moves no figure by more than 0.034 us. With the end codes at slow_cold
+(``make startup-codes`` on commit f382369) the settling is 8.5 to 17.2 us, most at code 31 in Range
+A, where VREF follows the divider's current most and waits for the divider's own slow settling.
 
 Amplifier offset drift
 ----------------------

@@ -54,7 +54,7 @@ One subcircuit per file in `blocks/`, each device with the reason for its size b
 | licurve_mirror | core and output mirrors with their cascodes, bias copies, cascode biases, turnaround with its feedback, pull-up and I_C source |
 | licurve_curv | divider of 2/19 um units with a level-shifted diode, its native cascode, 2 pF on din and the RANGE section |
 | licurve_trim | base R_B of 136 units and a 1.072 um tail, tap string of 31 steps of 27 units, 5-level pfet_01v8_lvt tap mux and bit buffers |
-| licurve_startup | core kick on the gate line with a tail boost, a conduction sense that sinks a little current from B while Q1 is off, and the divider's kick, which opens once the divider runs |
+| licurve_startup | core kick on the gate line with a tail boost, a conduction sense that sinks a little current from B while Q1 is off, and the divider's kick into the divider diode's drain, which opens once the divider runs |
 
 ## Views
 
