@@ -4,11 +4,11 @@ Crossings run
 The sign-off corners pair slow transistors with high resistance and fast transistors with low
 resistance. Before the corners count as closed, every testbench is run once, without mismatch, at
 the crossings that the specification's ranges allow. These are slow and cold, slow and hot, fast and
-hot and fast and cold at the low supply, and each transistor corner against the opposite resistor
-corner.
+hot and fast and cold at the low supply, slow and cold at the high supply, and each transistor
+corner against the opposite resistor corner.
 
-This note was written by ``make crossings`` on commit ``238f41a``, from a clean tree. Each run is
-one ``signoff sim`` on one core, two runs went at a time, and the whole set took 30.6 minutes. A run
+This note was written by ``make crossings`` on commit ``a2b5c30``, from a clean tree. Each run is
+one ``signoff sim`` on one core, two runs went at a time, and the whole set took 42.0 minutes. A run
 fails when it prints no figure line, an unreadable one, or a line without a figure that a row names,
 and a bench that no configuration with the case lists fails without being run.
 
@@ -51,6 +51,11 @@ and a bench that no configuration with the case lists fails without being run.
      - 16
      - 0
      - 0
+   * - slow_cold_high_supply
+     - 16
+     - 16
+     - 0
+     - 0
 
 Limits are the rows of the configurations. A row applies at a case when it names no corners or names
 that case, and a row judged at both ends of the supply range is applied at the case's own supply,
@@ -86,7 +91,7 @@ The case has ss transistors, high resistance and capacitance, 1.71 V and -40 C. 
      -
    * - dc
      - ``kick_na``
-     - 1.7746e-13
+     - 1.8029e-13
      - licurve.divider_kick: at most 1 nA
      - met
    * - trim
@@ -181,7 +186,7 @@ The case has ss transistors, high resistance and capacitance, 1.71 V and -40 C. 
      -
    * - loop, range_b=0
      - ``pm_deg``
-     - 68.174
+     - 68.176
      - licurve.stability: at least 50 deg
      - met
    * - loop, range_b=1
@@ -191,22 +196,32 @@ The case has ss transistors, high resistance and capacitance, 1.71 V and -40 C. 
      -
    * - loop, range_b=1
      - ``f_unity_khz``
-     - 410.08
+     - 410.09
      -
      -
    * - loop, range_b=1
      - ``pm_deg``
-     - 67.265
+     - 67.267
      - licurve.stability: at least 50 deg
      - met
    * - startup, range_b=0
+     - ``code``
+     - 18
+     -
+     -
+   * - startup, range_b=0
      - ``settle_us``
-     - 9.7985
+     - 12.937
      - licurve.startup: at most 20 us
      - met
    * - startup, range_b=1
+     - ``code``
+     - 18
+     -
+     -
+   * - startup, range_b=1
      - ``settle_us``
-     - 11.591
+     - 11.959
      - licurve.startup: at most 20 us
      - met
    * - supply
@@ -362,7 +377,7 @@ The case has ff transistors, low resistance and capacitance, 1.71 V and 125 C. I
      -
    * - dc
      - ``kick_na``
-     - 0.00029556
+     - 0.00031286
      - licurve.divider_kick: at most 1 nA
      - met
    * - trim
@@ -452,7 +467,7 @@ The case has ff transistors, low resistance and capacitance, 1.71 V and 125 C. I
      -
    * - loop, range_b=0
      - ``pm_deg``
-     - 69.114
+     - 69.115
      - licurve.stability: at least 50 deg
      - met
    * - loop, range_b=1
@@ -462,22 +477,32 @@ The case has ff transistors, low resistance and capacitance, 1.71 V and 125 C. I
      -
    * - loop, range_b=1
      - ``f_unity_khz``
-     - 1367.9
+     - 1368
      -
      -
    * - loop, range_b=1
      - ``pm_deg``
-     - 69.711
+     - 69.712
      - licurve.stability: at least 50 deg
      - met
    * - startup, range_b=0
+     - ``code``
+     - 14
+     -
+     -
+   * - startup, range_b=0
      - ``settle_us``
-     - 8.3512
+     - 7.6653
      - licurve.startup: at most 20 us
      - met
    * - startup, range_b=1
+     - ``code``
+     - 14
+     -
+     -
+   * - startup, range_b=1
      - ``settle_us``
-     - 6.3048
+     - 5.9323
      - licurve.startup: at most 20 us
      - met
    * - supply
@@ -557,12 +582,12 @@ The case has ff transistors, low resistance and capacitance, 1.71 V and 125 C. I
      - met
    * - headroom
      - ``feedback_mv``
-     - 209.37
+     - 209.36
      - crossed.feedback_margin: at least 100 mV
      - met
    * - headroom
      - ``feedback_cascode_mv``
-     - 119.25
+     - 119.22
      - crossed.feedback_cascode_margin: at least 100 mV
      - met
    * - headroom
@@ -572,12 +597,12 @@ The case has ff transistors, low resistance and capacitance, 1.71 V and 125 C. I
      - met
    * - headroom
      - ``degenerated_mv``
-     - 200.8
+     - 200.83
      - crossed.degenerated_margin: at least 100 mV
      - met
    * - headroom
      - ``divider_cascode_mv``
-     - 258.99
+     - 258.96
      - crossed.divider_cascode_margin: at least 100 mV
      - met
    * - headroom
@@ -655,7 +680,7 @@ The case has ss transistors, low resistance and capacitance, 1.8 V and 27 C. Its
      -
    * - dc
      - ``kick_na``
-     - 8.8322e-09
+     - 9.0979e-09
      - licurve.divider_kick: at most 1 nA
      - met
    * - trim
@@ -745,12 +770,12 @@ The case has ss transistors, low resistance and capacitance, 1.8 V and 27 C. Its
      -
    * - loop, range_b=0
      - ``f_unity_khz``
-     - 926.99
+     - 927.01
      -
      -
    * - loop, range_b=0
      - ``pm_deg``
-     - 74.85
+     - 74.852
      - licurve.stability: at least 50 deg
      - met
    * - loop, range_b=1
@@ -760,22 +785,32 @@ The case has ss transistors, low resistance and capacitance, 1.8 V and 27 C. Its
      -
    * - loop, range_b=1
      - ``f_unity_khz``
-     - 907.42
+     - 907.46
      -
      -
    * - loop, range_b=1
      - ``pm_deg``
-     - 74.974
+     - 74.977
      - licurve.stability: at least 50 deg
      - met
    * - startup, range_b=0
+     - ``code``
+     - 12
+     -
+     -
+   * - startup, range_b=0
      - ``settle_us``
-     - 8.4983
+     - 6.8673
      - licurve.startup: at most 20 us
      - met
    * - startup, range_b=1
+     - ``code``
+     - 12
+     -
+     -
+   * - startup, range_b=1
      - ``settle_us``
-     - 6.8755
+     - 5.9667
      - licurve.startup: at most 20 us
      - met
    * - supply
@@ -875,7 +910,7 @@ The case has ss transistors, low resistance and capacitance, 1.8 V and 27 C. Its
      -
    * - headroom
      - ``divider_cascode_mv``
-     - 292.43
+     - 292.42
      -
      -
    * - headroom
@@ -951,7 +986,7 @@ The case has ff transistors, high resistance and capacitance, 1.8 V and 27 C. It
      -
    * - dc
      - ``kick_na``
-     - 3.014e-08
+     - 3.0865e-08
      - licurve.divider_kick: at most 1 nA
      - met
    * - trim
@@ -976,22 +1011,22 @@ The case has ff transistors, high resistance and capacitance, 1.8 V and 27 C. It
      - missed
    * - trim
      - ``tc_a_ppm``
-     - 4.2151
+     - 4.215
      - licurve.tc_range_a: at most 20 ppm/C
      - met
    * - trim
      - ``tc_a_ppm``
-     - 4.2151
+     - 4.215
      - crossed.tc_range_a_crossed: at most 20 ppm/C
      - met
    * - trim
      - ``tc_b_ppm``
-     - 12.244
+     - 12.243
      - licurve.tc_range_b: at most 40 ppm/C
      - met
    * - trim
      - ``tc_b_ppm``
-     - 12.244
+     - 12.243
      - crossed.tc_range_b_crossed: at most 40 ppm/C
      - met
    * - trim
@@ -1041,12 +1076,12 @@ The case has ff transistors, high resistance and capacitance, 1.8 V and 27 C. It
      -
    * - loop, range_b=0
      - ``f_unity_khz``
-     - 563.91
+     - 563.92
      -
      -
    * - loop, range_b=0
      - ``pm_deg``
-     - 79.056
+     - 79.057
      - licurve.stability: at least 50 deg
      - met
    * - loop, range_b=1
@@ -1056,22 +1091,32 @@ The case has ff transistors, high resistance and capacitance, 1.8 V and 27 C. It
      -
    * - loop, range_b=1
      - ``f_unity_khz``
-     - 550.45
+     - 550.46
      -
      -
    * - loop, range_b=1
      - ``pm_deg``
-     - 78.892
+     - 78.894
      - licurve.stability: at least 50 deg
      - met
    * - startup, range_b=0
+     - ``code``
+     - 21
+     -
+     -
+   * - startup, range_b=0
      - ``settle_us``
-     - 9.8834
+     - 11.485
      - licurve.startup: at most 20 us
      - met
    * - startup, range_b=1
+     - ``code``
+     - 21
+     -
+     -
+   * - startup, range_b=1
      - ``settle_us``
-     - 9.2249
+     - 10.241
      - licurve.startup: at most 20 us
      - met
    * - supply
@@ -1156,7 +1201,7 @@ The case has ff transistors, high resistance and capacitance, 1.8 V and 27 C. It
      -
    * - headroom
      - ``feedback_cascode_mv``
-     - 620.67
+     - 620.66
      -
      -
    * - headroom
@@ -1247,7 +1292,7 @@ The case has ss transistors, high resistance and capacitance, 1.71 V and 125 C. 
      -
    * - dc
      - ``kick_na``
-     - 0.00013932
+     - 0.00014388
      - licurve.divider_kick: at most 1 nA
      - met
    * - trim
@@ -1337,12 +1382,12 @@ The case has ss transistors, high resistance and capacitance, 1.71 V and 125 C. 
      -
    * - loop, range_b=0
      - ``f_unity_khz``
-     - 923.88
+     - 923.9
      -
      -
    * - loop, range_b=0
      - ``pm_deg``
-     - 78.059
+     - 78.06
      - licurve.stability: at least 50 deg
      - met
    * - loop, range_b=1
@@ -1352,7 +1397,7 @@ The case has ss transistors, high resistance and capacitance, 1.71 V and 125 C. 
      -
    * - loop, range_b=1
      - ``f_unity_khz``
-     - 905.08
+     - 905.11
      -
      -
    * - loop, range_b=1
@@ -1361,13 +1406,23 @@ The case has ss transistors, high resistance and capacitance, 1.71 V and 125 C. 
      - licurve.stability: at least 50 deg
      - met
    * - startup, range_b=0
+     - ``code``
+     - 18
+     -
+     -
+   * - startup, range_b=0
      - ``settle_us``
-     - 11.583
+     - 12.741
      - licurve.startup: at most 20 us
      - met
    * - startup, range_b=1
+     - ``code``
+     - 18
+     -
+     -
+   * - startup, range_b=1
      - ``settle_us``
-     - 9.7645
+     - 10.403
      - licurve.startup: at most 20 us
      - met
    * - supply
@@ -1418,53 +1473,53 @@ The case has ss transistors, high resistance and capacitance, 1.71 V and 125 C. 
    * - headroom
      - ``out_unit_mv``
      - 150.75
-     -
-     -
+     - crossed.output_unit_margin: at least 50 mV
+     - met
    * - headroom
      - ``base_cascode_mv``
      - 187.88
-     -
-     -
+     - crossed.base_cascode_margin: at least 50 mV
+     - met
    * - headroom
      - ``ic_source_mv``
      - 271.88
-     -
-     -
+     - crossed.ic_source_margin: at least 50 mV
+     - met
    * - headroom
      - ``turnaround_mv``
      - 307.46
-     -
-     -
+     - crossed.turnaround_margin: at least 100 mV
+     - met
    * - headroom
      - ``feedback_mv``
      - 224.06
-     -
-     -
+     - crossed.feedback_margin: at least 100 mV
+     - met
    * - headroom
      - ``feedback_cascode_mv``
-     - 295.18
-     -
-     -
+     - 295.14
+     - crossed.feedback_cascode_margin: at least 100 mV
+     - met
    * - headroom
      - ``pullup_mv``
      - 406.82
-     -
-     -
+     - crossed.pullup_margin: at least 100 mV
+     - met
    * - headroom
      - ``degenerated_mv``
-     - 275.98
-     -
-     -
+     - 276.01
+     - crossed.degenerated_margin: at least 100 mV
+     - met
    * - headroom
      - ``divider_cascode_mv``
-     - 291.36
-     -
-     -
+     - 291.32
+     - crossed.divider_cascode_margin: at least 100 mV
+     - met
    * - headroom
      - ``tail_mv``
      - 50.654
-     -
-     -
+     - crossed.tail_margin: at least 50 mV
+     - met
    * - falsestate, range_b=0
      - ``vref_v``
      - 1.1806
@@ -1523,7 +1578,7 @@ The case has ff transistors, low resistance and capacitance, 1.71 V and -40 C. I
      -
    * - dc
      - ``kick_na``
-     - 5.3652e-13
+     - 5.4992e-13
      - licurve.divider_kick: at most 1 nA
      - met
    * - trim
@@ -1608,12 +1663,12 @@ The case has ff transistors, low resistance and capacitance, 1.71 V and -40 C. I
      -
    * - loop, range_b=0
      - ``pm_deg``
-     - 63.852
+     - 63.855
      - licurve.stability: at least 50 deg
      - met
    * - loop, range_b=0
      - ``pm_deg``
-     - 63.852
+     - 63.855
      - crossed.stability_fast_cold: at least 50 deg
      - met
    * - loop, range_b=1
@@ -1623,27 +1678,37 @@ The case has ff transistors, low resistance and capacitance, 1.71 V and -40 C. I
      -
    * - loop, range_b=1
      - ``f_unity_khz``
-     - 623.01
+     - 623
      -
      -
    * - loop, range_b=1
      - ``pm_deg``
-     - 63.235
+     - 63.241
      - licurve.stability: at least 50 deg
      - met
    * - loop, range_b=1
      - ``pm_deg``
-     - 63.235
+     - 63.241
      - crossed.stability_fast_cold: at least 50 deg
      - met
    * - startup, range_b=0
+     - ``code``
+     - 14
+     -
+     -
+   * - startup, range_b=0
      - ``settle_us``
-     - 6.0712
+     - 7.0349
      - licurve.startup: at most 20 us
      - met
    * - startup, range_b=1
+     - ``code``
+     - 14
+     -
+     -
+   * - startup, range_b=1
      - ``settle_us``
-     - 6.7982
+     - 6.2988
      - licurve.startup: at most 20 us
      - met
    * - supply
@@ -1718,7 +1783,7 @@ The case has ff transistors, low resistance and capacitance, 1.71 V and -40 C. I
      -
    * - headroom
      - ``feedback_cascode_mv``
-     - 555.92
+     - 555.91
      -
      -
    * - headroom
@@ -1773,3 +1838,289 @@ The case has ff transistors, low resistance and capacitance, 1.71 V and -40 C. I
      -
 
 - trim printed every figure and exited with status 1.
+
+slow_cold_high_supply
+---------------------
+
+The case has ss transistors, high resistance and capacitance, 1.89 V and -40 C. Its runs come from
+``signoff/crossed.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 18 12 40 16
+
+   * - Bench
+     - Figure
+     - Value
+     - Limit
+     - Verdict
+   * - dc
+     - ``vref_v``
+     - 1.1972
+     - licurve.vref_corners: 1.17 to 1.23 V
+     - met
+   * - dc
+     - ``idd_ua``
+     - 34.966
+     -
+     -
+   * - dc
+     - ``kick_na``
+     - 1.882e-13
+     - licurve.divider_kick: at most 1 nA
+     - met
+   * - trim
+     - ``vref_v``
+     - 1.2003
+     -
+     -
+   * - trim
+     - ``code``
+     - 18
+     -
+     -
+   * - trim
+     - ``span_down_mv``
+     - 48.673
+     - licurve.trim_span_down: at least 45 mV
+     - met
+   * - trim
+     - ``span_up_mv``
+     - 45.625
+     - licurve.trim_span_up: at least 45 mV
+     - met
+   * - trim
+     - ``tc_a_ppm``
+     - 14.235
+     - licurve.tc_range_a: at most 20 ppm/C
+     - met
+   * - trim
+     - ``tc_b_ppm``
+     - 14.008
+     - licurve.tc_range_b: at most 40 ppm/C
+     - met
+   * - trim
+     - ``range_step_mv``
+     - -1.052
+     -
+     -
+   * - noise, range_b=0
+     - ``code``
+     - 18
+     -
+     -
+   * - noise, range_b=0
+     - ``vn_10k_nv``
+     - 332.65
+     - licurve.noise: at most 450 nV/rtHz
+     - met
+   * - noise, range_b=1
+     - ``code``
+     - 18
+     -
+     -
+   * - noise, range_b=1
+     - ``vn_10k_nv``
+     - 332.82
+     - licurve.noise: at most 450 nV/rtHz
+     - met
+   * - psrr
+     - ``vref_db``
+     - -44.177
+     -
+     -
+   * - psrr
+     - ``input_db``
+     - 0
+     -
+     -
+   * - psrr
+     - ``psrr_10k_db``
+     - 44.177
+     - licurve.psrr: at least 40 dB
+     - met
+   * - loop, range_b=0
+     - ``t0_db``
+     - 104.27
+     -
+     -
+   * - loop, range_b=0
+     - ``f_unity_khz``
+     - 437.17
+     -
+     -
+   * - loop, range_b=0
+     - ``pm_deg``
+     - 70.659
+     - licurve.stability: at least 50 deg
+     - met
+   * - loop, range_b=1
+     - ``t0_db``
+     - 104.27
+     -
+     -
+   * - loop, range_b=1
+     - ``f_unity_khz``
+     - 428.15
+     -
+     -
+   * - loop, range_b=1
+     - ``pm_deg``
+     - 69.847
+     - licurve.stability: at least 50 deg
+     - met
+   * - startup, range_b=0
+     - ``code``
+     - 18
+     -
+     -
+   * - startup, range_b=0
+     - ``settle_us``
+     - 11.07
+     - licurve.startup: at most 20 us
+     - met
+   * - startup, range_b=0
+     - ``settle_us``
+     - 11.07
+     - crossed.startup_slow_cold_high_supply: at most 20 us
+     - met
+   * - startup, range_b=1
+     - ``code``
+     - 18
+     -
+     -
+   * - startup, range_b=1
+     - ``settle_us``
+     - 10.327
+     - licurve.startup: at most 20 us
+     - met
+   * - startup, range_b=1
+     - ``settle_us``
+     - 10.327
+     - crossed.startup_slow_cold_high_supply: at most 20 us
+     - met
+   * - supply
+     - ``idd_avg``
+     - -3.4965e-05
+     -
+     -
+   * - supply
+     - ``idd_ua``
+     - 34.965
+     -
+     -
+   * - divider
+     - ``ratio_27c``
+     - 0.047293
+     -
+     -
+   * - divider
+     - ``exponent``
+     - 0.9262
+     -
+     -
+   * - divloop, range_b=0
+     - ``dc_db``
+     - -3.4928
+     -
+     -
+   * - divloop, range_b=0
+     - ``peak_db``
+     - -3.4928
+     - licurve.divider_loop: at most -3 dB
+     - met
+   * - divloop, range_b=1
+     - ``dc_db``
+     - -3.4733
+     -
+     -
+   * - divloop, range_b=1
+     - ``peak_db``
+     - -3.4733
+     - licurve.divider_loop: at most -3 dB
+     - met
+   * - headroom
+     - ``top_v``
+     - 1.2694
+     -
+     -
+   * - headroom
+     - ``out_unit_mv``
+     - 97.629
+     -
+     -
+   * - headroom
+     - ``base_cascode_mv``
+     - 470.34
+     -
+     -
+   * - headroom
+     - ``ic_source_mv``
+     - 574.14
+     -
+     -
+   * - headroom
+     - ``turnaround_mv``
+     - 614.2
+     -
+     -
+   * - headroom
+     - ``feedback_mv``
+     - 181.4
+     -
+     -
+   * - headroom
+     - ``feedback_cascode_mv``
+     - 788.54
+     -
+     -
+   * - headroom
+     - ``pullup_mv``
+     - 938.46
+     -
+     -
+   * - headroom
+     - ``degenerated_mv``
+     - 421.01
+     -
+     -
+   * - headroom
+     - ``divider_cascode_mv``
+     - 506.91
+     -
+     -
+   * - headroom
+     - ``tail_mv``
+     - 195.07
+     -
+     -
+   * - falsestate, range_b=0
+     - ``vref_v``
+     - 1.1895
+     - licurve.false_state: 1.15 to 1.25 V
+     - met
+   * - falsestate, range_b=0
+     - ``core_a_v``
+     - 0.82512
+     -
+     -
+   * - falsestate, range_b=0
+     - ``core_ab_mv``
+     - 1.0485
+     -
+     -
+   * - falsestate, range_b=1
+     - ``vref_v``
+     - 1.1889
+     - licurve.false_state: 1.15 to 1.25 V
+     - met
+   * - falsestate, range_b=1
+     - ``core_a_v``
+     - 0.82512
+     -
+     -
+   * - falsestate, range_b=1
+     - ``core_ab_mv``
+     - 1.0491
+     -
+     -

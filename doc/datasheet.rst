@@ -59,11 +59,12 @@ resistance at 125 C and 1.71 V and at -40 C and 1.89 V.
 Performance
 -----------
 
-Every row comes from ``.ci/run`` on a clean clone of commit 8a79eb4, through its ``signoff run
+Every row comes from ``.ci/run`` on a clean clone of commit a2b5c30, through its ``signoff run
 signoff/licurve.toml`` (the locked rows, the mismatch rows and the model rows) and ``signoff run
-signoff/crossed.toml`` (the crossed resistor corners, the headroom, ff at 125 C and at -40 C at
-1.71 V, and ss with high resistance at 125 C). The false-state range adds both configurations.
-"Worst" is the figure nearest its limit over every corner, supply and sample that the row covers.
+signoff/crossed.toml`` (the crossed resistor corners, the headroom, ff at 125 C and at -40 C at 1.71
+V, and ss with high resistance at 125 C and at -40 C and 1.89 V). The false-state range adds both
+configurations. "Worst" is the figure nearest its limit over every corner, supply and sample that
+the row covers.
 
 =============================================== ================= ======================== ====================== ============
 Row                                             Limit             Worst figure             Where                  Status
@@ -80,7 +81,7 @@ Output noise at 10 kHz, trimmed code            450 nV/rtHz       393 nV/rtHz   
 Output noise at 10 kHz (stretch)                200 nV/rtHz       358 nV/rtHz              tt                     missed
 Supply rejection at 10 kHz                      40 dB             43.7 dB                  fast_hot               met
 Phase margin, both ranges                       50 deg            67.3 deg                 slow_cold, Range B     met
-Start-up after a 10 us supply ramp              20 us             11.6 us                  slow_cold, Range B     met
+Start-up after a 10 us supply ramp              20 us             12.9 us                  slow_cold, Range A     met
 Supply current                                  60 uA             51.7 uA                  tt                     met
 Model against transistors, Range B              1.5 mV            0.130 mV                 fast_hot, -40 C        met
 Range A box TC, mismatch run (project)          20 ppm/C          49.5 ppm/C               slow_cold, 19 of 60    missed
@@ -90,6 +91,7 @@ Range B box TC, crossed corners (project)       40 ppm/C          16.7 ppm/C    
 Supply rejection, ff, 125 C, 1.71 V (project)   40 dB             40.1 dB                                         met
 Output noise, ss, 125 C (project)               450 nV/rtHz       435 nV/rtHz              1.89 V, Range B        met
 Phase margin, ff, -40 C, 1.71 V (project)       50 deg            63.2 deg                 Range B                met
+Start-up, ss, -40 C, 1.80 to 1.89 V (project)   20 us             11.7 us                  1.80 V, Range A        met
 Divider loop peak, both ranges (project)        -3 dB             -3.23 dB                 six corners            met
 Divider kick current (project)                  1 nA              0.3 pA                   fast_hot               met
 False state, clamp released (project)           1.15 to 1.25 V    1.178 to 1.214 V         six corners            met

@@ -358,7 +358,8 @@ def note_text(results, rows, commit, changed, minutes):
         "The sign-off corners pair slow transistors with high resistance and fast transistors with low "
         "resistance. Before the corners count as closed, every testbench is run once, without mismatch, at the "
         "crossings that the specification's ranges allow. These are slow and cold, slow and hot, fast and hot "
-        "and fast and cold at the low supply, and each transistor corner against the opposite resistor corner.")
+        "and fast and cold at the low supply, slow and cold at the high supply, and each transistor corner "
+        "against the opposite resistor corner.")
     lines += [""] + paragraph(
         f"This note was written by ``make crossings`` on commit ``{commit}``, from {tree}. Each run is one "
         f"``signoff sim`` on one core, two runs went at a time, and the whole set took {minutes:.1f} minutes. "

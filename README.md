@@ -108,12 +108,12 @@ configuration; the figures are from the extracted cells). The plots are drawn fr
 
 Whole IP with the three drawn cells simulated from their extracted netlists (capacitance only) and
 the other cells from their schematics. Every row comes from `.ci/run` on a clean clone of commit
-8a79eb4: the licurve rows, the model rows among them, from its `signoff run signoff/licurve.toml`,
+a2b5c30: the licurve rows, the model rows among them, from its `signoff run signoff/licurve.toml`,
 and the crossed rows from its `signoff run signoff/crossed.toml`. The trim rows come from the trim
 search at each corner and supply, and the mismatch rows from 20 fixed seeds at each of tt, slow_cold
-and fast_hot. The noise rows read each corner's trimmed code, from a search at 27 C and 1.8 V. The
-model rows come from the model bench at each corner, which `make model-sweeps` also runs. The
-datasheet carries the same figures.
+and fast_hot. The noise and start-up rows read each corner's trimmed code, from a search at 27 C and
+1.8 V. The model rows come from the model bench at each corner, which `make model-sweeps` also runs.
+The datasheet carries the same figures.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
@@ -128,7 +128,7 @@ datasheet carries the same figures.
 | Output noise at 10 kHz (stretch) | 200 nV/rtHz | 358 nV/rtHz | tt | missed |
 | Supply rejection at 10 kHz | 40 dB | 43.7 to 44.4 dB | three corners | met |
 | Phase margin, both ranges | 50 deg | 67.3 to 77.3 deg | three corners | met |
-| Start-up after a 10 us ramp, both ranges | 20 us | 5.1 to 11.6 us | three corners | met |
+| Start-up after a 10 us ramp, both ranges | 20 us | 4.8 to 12.9 us | three corners | met |
 | Supply current | 60 uA | 51.7 uA | tt | met |
 | Model agreement, Range B (model bench) | 1.5 mV | 0.12 to 0.13 mV | three corners | met |
 | Range A, mismatch run (project) | 20 ppm/C | 1.9 to 49.5 ppm/C, 19 of 60 over | three corners | missed |
@@ -141,6 +141,7 @@ datasheet carries the same figures.
 | Supply rejection, ff at 125 C and 1.71 V (project) | 40 dB | 40.1 dB | | met |
 | Output noise, ss and high R at 125 C (project) | 450 nV/rtHz | 433.5 to 434.8 nV/rtHz | both supplies and ranges, code 18 | met |
 | Phase margin, ff at -40 C and 1.71 V (project) | 50 deg | 63.2 and 63.9 deg | both ranges | met |
+| Start-up, ss and high R at -40 C, 1.80 to 1.89 V (project) | 20 us | 10.3 to 11.7 us | both ranges, code 18 | met |
 | Headroom margins, die that needs code 0 (project) | 50 or 100 mV over VDS,sat | 50.7 mV (tail) to 407 mV | 125 C and 1.71 V, ff and ss | met |
 | Model, Range A box TC (project) | 20 ppm/C | 2.8 to 23.9 ppm/C | fast_hot misses | missed |
 | Model, Range B box TC (project) | 40 ppm/C | 5.4 to 36.5 ppm/C | three corners | met |
@@ -167,8 +168,8 @@ off. SIGNOFF OPEN means that all that failed is on the pending list.
     make sim     # installs what it imports, draws and extracts the layouts, then the dc bench at tt
     make test    # installs what it imports, then what CI runs: the layouts and their extraction,
                  # the tests, signoff run on each configuration and the pending list;
-                 # about 35 minutes on 8 cores (36 minutes for .ci/run on commit 8a79eb4,
-                 # the last 15 of them beside another simulation)
+                 # about 35 minutes on 8 cores (42 minutes for .ci/run on commit a2b5c30,
+                 # beside make crossings on two more cores)
 
 Longer runs, outside CI:
 
@@ -176,7 +177,7 @@ Longer runs, outside CI:
 |---|---|
 | `make long` | the trim search at every corner without mismatch, the crossed corners, the curvature runs, the start-up at slow_cold with codes 0 and 31, and `make startup-crossings` |
 | `make startup-crossings` | the start-up bench at every crossing of tt, ss and ff with 1.71 and 1.89 V and -40, 27 and 125 C, and at ss, -40 C and 1.80 to 1.89 V at its step and at half of it, both ranges, written to `doc/data/startup_crossings.csv` |
-| `make crossings` | every bench but the model bench once at slow_cold, ss at 125 C, ff at 125 C and at -40 C at 1.71 V, ss at -40 C and 1.89 V, ss with low resistance and ff with high resistance, written to `doc/crossings.rst` (31 minutes on 2 cores) |
+| `make crossings` | every bench but the model bench once at slow_cold, ss at 125 C, ff at 125 C and at -40 C at 1.71 V, ss at -40 C and 1.89 V, ss with low resistance and ff with high resistance, written to `doc/crossings.rst` (42 minutes on 2 cores beside .ci/run) |
 | `make divider-law` | the divider bench at five corners and the circuit sweeps that the sizing reads, written to `tests/cases/` (17 minutes on one core) |
 | `make netlists` | the generated resistor and ladder netlists |
 | `make layout-plots` | the layout plots in `doc/` |
