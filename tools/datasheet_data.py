@@ -11,6 +11,7 @@ sys.path.insert(0, str(ROOT))
 
 from licurve.noise import NOISE_HZ  # noqa: E402
 from licurve.spice import SimulationError, finite_number, log_grid, parse_sweep_file, read_wrdata  # noqa: E402
+from licurve.startup import RESULT_NAMES as STARTUP_NAMES, STOP_S as STARTUP_END_S  # noqa: E402
 from licurve.trim import RANGE_A_TEMPS_C, RANGE_B_TEMPS_C, pick_code, read_codes, read_trimmed  # noqa: E402
 
 CONFIG = "signoff/licurve.toml"
@@ -23,7 +24,6 @@ RANGES = {"A": "0.0", "B": "1.0"}  # range_b as signoff names the run
 
 # The sweep of benches/psrr.sp
 PSRR_HZ = log_grid(10.0, 1e8, 20)
-STARTUP_END_S = 60e-6
 
 # Start-up points are kept at least this far apart unless a node moves faster
 STARTUP_STEP_S = 0.25e-6
@@ -161,7 +161,7 @@ def read_psrr(folder):
 
 
 def read_startup(folder):
-    return read_transient(folder / "startup.txt", ["time", "v(vref)", "v(vdd)"], STARTUP_END_S)
+    return read_transient(folder / "startup.txt", STARTUP_NAMES, STARTUP_END_S)
 
 
 def read_trim(folder, figures):

@@ -10,7 +10,6 @@ Every run must settle within the row's 20 us, and halving the step must move no 
 or more. The figures go to doc/data/startup_crossings.csv, failures too.
 """
 import argparse
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -18,7 +17,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from licurve.crossings import HEADER, NAME, load_config  # noqa: E402
+from licurve.crossings import HEADER, CrossingError, load_config, parse_figure_line  # noqa: E402
 from licurve.spice import finite_number  # noqa: E402
 from licurve.startup import MAX_STEP_S  # noqa: E402
 
@@ -67,13 +66,10 @@ def read_lines(output, sweep, corners_by_name, count):
             raise StartupRunError(f"a line names the corner {corner_name!r}, which the sweep does not run")
         corner = corners_by_name[corner_name]
         points = dict(item.split("=", 1) for item in points_text.split())
-        figures = {}
-        for item in body.split(", "):
-            figure = re.fullmatch(rf"({NAME})=(\S+)", item.strip())
-            if figure is None:
-                figures = {}
-                break
-            figures[figure.group(1)] = figure.group(2)
+        try:
+            figures = {name: value for name, _, value in parse_figure_line(line, "startup", corner_name, points)}
+        except CrossingError:
+            figures = {}
         record = {
             "sweep": sweep,
             "corner": corner_name,
@@ -87,7 +83,7 @@ def read_lines(output, sweep, corners_by_name, count):
             errors.append(line.strip())
             record.update(code="", settle_us="failed")
         else:
-            record.update(code=int(finite_number(figures["code"])), settle_us=finite_number(figures["settle_us"]))
+            record.update(code=int(figures["code"]), settle_us=figures["settle_us"])
         records.append(record)
     if len(records) != count:
         raise StartupRunError(f"{sweep}: {len(records)} run lines where {count} runs were asked for")
